@@ -1,0 +1,26 @@
+# sequencer logic bench: the self-checking Icarus bench and its reset test
+set root [file normalize [file join [file dirname [info script]] ..]]
+if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+    puts stderr "logic: SIGNOFF_DIR is not set"
+    exit 2
+}
+set image [file join $::env(SIGNOFF_DIR) sequencer_tb.vvp]
+exec iverilog -g2012 -Wall -o $image [file join $root rtl acacolumnsar_seq.sv] \
+    [file join $root tests rtl acacolumnsar_seq_tb.sv] 2>@1
+if {[catch {exec vvp -n $image} output]} {
+    puts stderr "logic: the bench did not finish: $output"
+    exit 1
+}
+set figures [dict create]
+foreach {pattern name} {{^failures = (\d+)$} failures {^unknown_outputs = (\d+)$} unknown_outputs
+                        {^start to code_valid: (\d+) cycles$} conversion_cycles} {
+    set found 0
+    foreach line [split $output \n] {
+        if {[regexp $pattern [string trim $line] -> value]} { dict set figures $name $value; set found 1 }
+    }
+    if {!$found} {
+        puts stderr "logic: the bench printed no $name"
+        exit 1
+    }
+}
+dict for {name value} $figures { puts "$name = $value" }

@@ -1,0 +1,350 @@
+`timescale 1ns/1ps
+
+module acacolumnsar_seq #(
+  parameter logic [6:0] TRIM_C_INIT = 7'd64,
+  parameter logic [6:0] TRIM_P_INIT = 7'd64
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       pd,
+  input  logic       start,
+  input  logic [1:0] mode,
+  input  logic       dec,
+  input  logic       scan_in,
+  input  logic       scan_en,
+  output logic [9:0] code,
+  output logic       code_valid,
+  output logic       busy,
+  output logic       trim_flag,
+  output logic       scan_out,
+  output logic       row_rst,
+  output logic       row_tx,
+  output logic       sample,
+  output logic       az,
+  output logic       rst_cd,
+  output logic       rst_u,
+  output logic       rst_cs,
+  output logic       dn,
+  output logic [6:0] inj_f,
+  output logic       inj_c,
+  output logic       inj_p,
+  output logic       en_amp,
+  output logic       clk_cmp,
+  output logic       pd_a,
+  output logic [6:0] trim_c,
+  output logic [6:0] trim_p
+);
+
+  localparam logic [1:0] MODE_CONVERT = 2'd0;
+  localparam int WAKE_CYCLES = 25;
+  localparam int CONV_CYCLES = 40;
+  localparam int LAST_ANALOG_CYCLE = 28;
+
+  typedef enum logic [1:0] {IDLE, WAKE, CONV} phase_t;
+
+  // dn source for the coming clock-high half
+  typedef enum logic [1:0] {DN_LOW, DN_HIGH, DN_COARSE, DN_FINE} dn_source_t;
+
+  logic              awake;
+  logic              accept;
+
+  phase_t            phase, next_phase;
+  logic [5:0]        cycle, next_cycle;
+  logic              wake_pending, next_wake_pending;
+  logic              next_analog;
+
+  logic [3:0]        coarse_steps;
+  logic              coarse_stop;
+  logic signed [8:0] fine_position;
+  logic [9:0]        code_reg;
+  logic              valid_reg;
+  logic [6:0]        trim_c_reg;
+  logic [6:0]        trim_p_reg;
+
+  logic              busy_reg;
+  logic              row_rst_reg;
+  logic              sample_reg;
+  logic              az_reg;
+  logic              rst_cd_reg;
+  logic              rst_u_reg;
+  logic              en_amp_reg;
+  logic              strobe_reg;
+
+  logic [6:0]        inj_f_next;
+  logic              inj_c_next;
+  logic              inj_p_next;
+  dn_source_t        dn_source_next;
+
+  logic [6:0]        inj_f_window;
+  logic              inj_c_window;
+  logic              inj_p_window;
+  logic              hold_cs_window;
+  dn_source_t        dn_source;
+  logic              coarse_stop_late;
+  logic              az_tail;
+  logic              rst_u_cut;
+  logic              row_tx_reg;
+  logic              dn_select;
+
+  assign awake = rst_n & ~pd;
+
+  // sequence state
+  // A start is taken when idle or in cycle 39, so conversions can follow each
+  // other every 40 cycles. Starts in calibrate and scan modes are ignored
+  // until those modes are built.
+  assign accept = start && (mode == MODE_CONVERT) &&
+                  ((phase == IDLE) || (phase == CONV && cycle == 6'(CONV_CYCLES - 1)));
+
+  always_comb begin
+    next_phase        = phase;
+    next_cycle        = cycle + 6'd1;
+    next_wake_pending = wake_pending;
+    if (pd) begin
+      next_phase        = IDLE;
+      next_cycle        = '0;
+      next_wake_pending = 1'b1;
+    end else if (accept) begin
+      next_phase = phase_t'(wake_pending ? WAKE : CONV);
+      next_cycle = '0;
+    end else begin
+      case (phase)
+        WAKE:
+          if (cycle == 6'(WAKE_CYCLES - 1)) begin
+            next_phase        = CONV;
+            next_cycle        = '0;
+            next_wake_pending = 1'b0;
+          end
+        CONV:
+          if (cycle == 6'(CONV_CYCLES - 1)) begin
+            next_phase = IDLE;
+            next_cycle = '0;
+          end
+        default: next_cycle = '0;
+      endcase
+    end
+  end
+
+  assign next_analog = (next_phase == CONV) && (next_cycle <= 6'(LAST_ANALOG_CYCLE));
+
+  // Level controls come straight from flops decoded one cycle ahead, so no
+  // counter decode can glitch a switch during a conversion.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase        <= IDLE;
+      cycle        <= '0;
+      wake_pending <= 1'b1;
+      busy_reg     <= 1'b0;
+      row_rst_reg  <= 1'b0;
+      sample_reg   <= 1'b1;
+      az_reg       <= 1'b0;
+      rst_cd_reg   <= 1'b1;
+      rst_u_reg    <= 1'b1;
+      en_amp_reg   <= 1'b0;
+      strobe_reg   <= 1'b0;
+    end else begin
+      phase        <= next_phase;
+      cycle        <= next_cycle;
+      wake_pending <= next_wake_pending;
+      busy_reg     <= (next_phase != IDLE);
+      row_rst_reg  <= (next_phase == CONV) && (next_cycle <= 6'd4);
+      sample_reg   <= !next_analog || (next_cycle <= 6'd5);
+      az_reg       <= (next_phase == WAKE) || ((next_phase == CONV) && (next_cycle <= 6'd4));
+      rst_cd_reg   <= !next_analog || (next_cycle <= 6'd4);
+      rst_u_reg    <= !next_analog || (next_cycle <= 6'd1);
+      en_amp_reg   <= (next_phase == WAKE) || next_analog;
+      strobe_reg   <= (next_phase == CONV) &&
+                      ((next_cycle >= 6'd9 && next_cycle <= 6'd16) ||
+                       (next_cycle >= 6'd19 && next_cycle <= 6'd27));
+    end
+  end
+
+  // coarse count, fine position and result
+  function automatic logic signed [8:0] fine_step(input logic [5:0] step_cycle);
+    case (step_cycle)
+      6'd20:   return 9'sd32;
+      6'd21:   return 9'sd16;
+      6'd22:   return 9'sd8;
+      6'd23:   return 9'sd4;
+      6'd24:   return 9'sd2;
+      default: return 9'sd1;
+    endcase
+  endfunction
+
+  function automatic logic [9:0] clamp_code(input logic [3:0] steps,
+                                            input logic signed [8:0] position,
+                                            input logic last_decision);
+    logic signed [11:0] sum;
+    sum = 12'sd112 * $signed({1'b0, steps}) + 12'(position) + $signed({11'd0, last_decision}) - 12'sd1;
+    if (sum < 0)
+      return 10'd0;
+    else if (sum > 12'sd1023)
+      return 10'd1023;
+    else
+      return sum[9:0];
+  endfunction
+
+  // code_valid rises in cycle 28 and holds until the next start is taken
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      coarse_steps  <= '0;
+      coarse_stop   <= 1'b0;
+      fine_position <= 9'sd64;
+      code_reg      <= '0;
+      valid_reg     <= 1'b0;
+    end else if (pd || accept) begin
+      coarse_steps  <= '0;
+      coarse_stop   <= 1'b0;
+      fine_position <= 9'sd64;
+      valid_reg     <= 1'b0;
+    end else if (phase == CONV) begin
+      if (cycle >= 6'd9 && cycle <= 6'd16) begin
+        if (!dec)
+          coarse_stop <= 1'b1;
+        else if (!coarse_stop)
+          coarse_steps <= coarse_steps + 4'd1;
+      end
+      if (cycle >= 6'd19 && cycle <= 6'd26)
+        fine_position <= dec ? fine_position + fine_step(cycle + 6'd1)
+                             : fine_position - fine_step(cycle + 6'd1);
+      if (cycle == 6'd27) begin
+        code_reg  <= clamp_code(coarse_steps, fine_position, dec);
+        valid_reg <= 1'b1;
+      end
+    end
+  end
+
+  // trim registers, loaded by scan and calibration later
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trim_c_reg <= TRIM_C_INIT;
+      trim_p_reg <= TRIM_P_INIT;
+    end else begin
+      trim_c_reg <= trim_c_reg;
+      trim_p_reg <= trim_p_reg;
+    end
+  end
+
+  // injections and dn source of the next cycle
+  always_comb begin
+    inj_f_next     = '0;
+    inj_c_next     = 1'b0;
+    inj_p_next     = 1'b0;
+    dn_source_next = DN_LOW;
+    if (phase == CONV) begin
+      case (cycle + 6'd1)
+        6'd2, 6'd3: inj_f_next = 7'b1111111;
+        6'd8: begin
+          inj_p_next     = 1'b1;
+          dn_source_next = DN_HIGH;
+        end
+        6'd10, 6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd17: begin
+          inj_c_next     = 1'b1;
+          dn_source_next = DN_COARSE;
+        end
+        6'd18: inj_f_next = 7'b0111000;
+        6'd20: begin
+          inj_f_next     = 7'b0100000;
+          dn_source_next = DN_FINE;
+        end
+        6'd21: begin
+          inj_f_next     = 7'b0010000;
+          dn_source_next = DN_FINE;
+        end
+        6'd22: begin
+          inj_f_next     = 7'b0001000;
+          dn_source_next = DN_FINE;
+        end
+        6'd23: begin
+          inj_f_next     = 7'b0000100;
+          dn_source_next = DN_FINE;
+        end
+        6'd24: begin
+          inj_f_next     = 7'b0000010;
+          dn_source_next = DN_FINE;
+        end
+        6'd25, 6'd26, 6'd27: begin
+          inj_f_next     = 7'b0000001;
+          dn_source_next = DN_FINE;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // Everything that gates a clock-high pulse or feeds dn changes at the
+  // falling edge, so the injections are glitch-free and dn is steady while
+  // they are high.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      inj_f_window     <= '0;
+      inj_c_window     <= 1'b0;
+      inj_p_window     <= 1'b0;
+      hold_cs_window   <= 1'b0;
+      dn_source        <= DN_LOW;
+      coarse_stop_late <= 1'b0;
+      az_tail          <= 1'b0;
+      rst_u_cut        <= 1'b0;
+      row_tx_reg       <= 1'b0;
+    end else if (pd) begin
+      inj_f_window     <= '0;
+      inj_c_window     <= 1'b0;
+      inj_p_window     <= 1'b0;
+      hold_cs_window   <= 1'b0;
+      dn_source        <= DN_LOW;
+      coarse_stop_late <= 1'b0;
+      az_tail          <= 1'b0;
+      rst_u_cut        <= 1'b0;
+      row_tx_reg       <= 1'b0;
+    end else begin
+      inj_f_window     <= inj_f_next;
+      inj_c_window     <= inj_c_next;
+      inj_p_window     <= inj_p_next;
+      hold_cs_window   <= (|inj_f_next) | inj_c_next | inj_p_next;
+      dn_source        <= dn_source_next;
+      coarse_stop_late <= coarse_stop;
+      az_tail          <= (phase == CONV) && (cycle == 6'd4);
+      rst_u_cut        <= (phase == CONV) && (cycle == 6'd1);
+      row_tx_reg       <= (phase == CONV) && (cycle == 6'd6);
+    end
+  end
+
+  // outputs
+  always_comb begin
+    case (dn_source)
+      DN_HIGH:   dn_select = 1'b1;
+      DN_COARSE: dn_select = dec & ~coarse_stop_late;
+      DN_FINE:   dn_select = dec;
+      default:   dn_select = 1'b0;
+    endcase
+  end
+
+  assign row_rst    = awake & row_rst_reg;
+  assign row_tx     = awake & row_tx_reg;
+  assign sample     = awake & sample_reg;
+  assign az         = awake & (az_reg | az_tail);
+  assign rst_cd     = awake & rst_cd_reg;
+
+  // rst_u opens at the falling edge of cycle 1, half a cycle before the xu
+  // lift fires, so no lift charge is lost into a reset switch still closing
+  assign rst_u      = awake & rst_u_reg & ~rst_u_cut;
+  assign rst_cs     = awake & ~(clk & hold_cs_window);
+  assign en_amp     = awake & en_amp_reg;
+  assign clk_cmp    = awake & ~clk & strobe_reg;
+  assign inj_f      = {7{awake & clk}} & inj_f_window;
+  assign inj_c      = awake & clk & inj_c_window;
+  assign inj_p      = awake & clk & inj_p_window;
+  assign dn         = awake & dn_select;
+  assign pd_a       = ~awake;
+
+  assign code       = {10{awake}} & code_reg;
+  assign code_valid = awake & valid_reg;
+  assign busy       = awake & busy_reg;
+  assign trim_c     = {7{awake}} & trim_c_reg;
+  assign trim_p     = {7{awake}} & trim_p_reg;
+  assign trim_flag  = awake & ((trim_c_reg == 7'd0) | (trim_c_reg == 7'd127) |
+                               (trim_p_reg == 7'd0) | (trim_p_reg == 7'd127));
+
+  // scan chain is not built yet
+  assign scan_out   = 1'b0;
+
+endmodule

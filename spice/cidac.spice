@@ -1,0 +1,49 @@
+* c-ciDAC: coarse path on xc, pedestal and fine pull-downs on xd, fine pull-ups on xu
+* control inputs are vdda-level level-shifter outputs; vdda is the headered supply
+* xc, xd and xu are brought out for the droop and cidac benches only
+.subckt cidac in_dac xc xd xu inj_b_c inj_b_p inj0 inj1 inj2 inj3 inj4 inj5 inj6
++ inj_b0 inj_b1 inj_b2 inj_b3 inj_b4 inj_b5 inj_b6 dn dn_b rst_cs rst_cs_b rst_cd_b rst_u
++ tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6 vb_pd vb_pu vdda vssa
+
+xarray in_dac xc xd xu cs_c cs_p cs_d0 cs_d1 cs_d2 cs_d3 cs_d4 cs_d5 cs_d6
++ cs_u0 cs_u1 cs_u2 cs_u3 cs_u4 cs_u5 cs_u6 vssa cidac_array
+
+* coarse cell; devices scaled with cs so its charge follows vb_pd like a fine cell's
+xcoarse xc cs_c inj_b_c dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=34
+xtrim_c cs_c tc0 tc1 tc2 tc3 tc4 tc5 tc6 vssa trim_bank
+
+* pedestal cell, about 120 LSB, on xd so it tracks the fine LSB; three banks give 0.4 LSB a code
+xpedestal xd cs_p inj_b_p dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=68
+xtrim_p0 cs_p tp0 tp1 tp2 tp3 tp4 tp5 tp6 vssa trim_bank
+xtrim_p1 cs_p tp0 tp1 tp2 tp3 tp4 tp5 tp6 vssa trim_bank
+xtrim_p2 cs_p tp0 tp1 tp2 tp3 tp4 tp5 tp6 vssa trim_bank
+
+* fine pull-downs, 1 to 64 LSB
+xpd0 xd cs_d0 inj_b0 dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=1
+xpd1 xd cs_d1 inj_b1 dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=2
+xpd2 xd cs_d2 inj_b2 dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=4
+xpd3 xd cs_d3 inj_b3 dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=8
+xpd4 xd cs_d4 inj_b4 dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=16
+xpd5 xd cs_d5 inj_b5 dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=32
+xpd6 xd cs_d6 inj_b6 dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=64
+
+* fine pull-ups, selected when dn is low
+xpu0 xu cs_u0 inj0 dn_b dn rst_cs_b vb_pu vdda vssa cicell_pu m=1
+xpu1 xu cs_u1 inj1 dn_b dn rst_cs_b vb_pu vdda vssa cicell_pu m=2
+xpu2 xu cs_u2 inj2 dn_b dn rst_cs_b vb_pu vdda vssa cicell_pu m=4
+xpu3 xu cs_u3 inj3 dn_b dn rst_cs_b vb_pu vdda vssa cicell_pu m=8
+xpu4 xu cs_u4 inj4 dn_b dn rst_cs_b vb_pu vdda vssa cicell_pu m=16
+xpu5 xu cs_u5 inj5 dn_b dn rst_cs_b vb_pu vdda vssa cicell_pu m=32
+xpu6 xu cs_u6 inj6 dn_b dn rst_cs_b vb_pu vdda vssa cicell_pu m=64
+
+* internal node resets; 2 um long so an open switch leaks little into its node
+xrst_c xc rst_cd_b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+xrst_d xd rst_cd_b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+xrst_u xu rst_u vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+
+* wire loads of the array's routing
+xw_in in_dac vssa cparasitic c=10f
+xw_c xc vssa cparasitic c=15f
+xw_d xd vssa cparasitic c=15f
+xw_u xu vssa cparasitic c=15f
+.ends cidac

@@ -1,0 +1,64 @@
+* acacolumnsar column: CDS input, comparator, c-ciDAC and the level shifters from the sequencer
+* logic inputs (l_*) are vddd levels from the sequencer's standard cells
+.subckt column col dec vcm vbn vb_pd vb_pu
++ l_sample l_az l_rst_cd l_rst_u l_rst_cs l_dn l_inj0 l_inj1 l_inj2 l_inj3 l_inj4 l_inj5 l_inj6
++ l_inj_c l_inj_p l_en_amp l_clk_cmp l_pd_a l_tc0 l_tc1 l_tc2 l_tc3 l_tc4 l_tc5 l_tc6
++ l_tp0 l_tp1 l_tp2 l_tp3 l_tp4 l_tp5 l_tp6 vdda vddd vssa
+
+* power-down header on the shifters and ci-cells; the clamp pulls the switched rail
+* down at once, since leakage alone takes milliseconds to settle it
+xls_pd l_pd_a pd_h pd_h_b vddd vdda vssa level_shifter
+xheader vdda_sw pd_h vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4
+xclamp vdda_sw pd_h vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1
+xdecap_sw vdda_sw vssa cap_cmim w=20u l=20u m=1
+
+* input coupling and sampling switch
+xcin col in_sig cap_cmim w=25.8u l=25.8u m=1
+xsample in_sig vcm sample sample_b vdda vssa sample_tg
+xw_sig in_sig vssa cparasitic c=20f
+
+* comparator: preamplifier, offset storage and latch
+xcmp in_sig in_dac dec az az_b en_amp clk_cmp vbn vdda vddd vssa comparator
+
+* c-ciDAC
+xdac in_dac xc xd xu inj_b_c inj_b_p inj0 inj1 inj2 inj3 inj4 inj5 inj6
++ inj_b0 inj_b1 inj_b2 inj_b3 inj_b4 inj_b5 inj_b6 dn dn_b rst_cs rst_cs_b rst_cd_b rst_u
++ tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6 vb_pd vb_pu vdda_sw vssa cidac
+
+* local decoupling of the ci-cell bias lines against the cascode gate kicks
+xdecap_pd vb_pd vssa cap_cmim w=20u l=20u m=1
+xdecap_pu vb_pu vssa cap_cmim w=20u l=20u m=1
+
+* level shifters
+xls_sample l_sample sample sample_b vddd vdda_sw vssa level_shifter
+xls_az l_az az az_b vddd vdda_sw vssa level_shifter
+xls_rst_cd l_rst_cd rst_cd rst_cd_b vddd vdda_sw vssa level_shifter
+xls_rst_u l_rst_u rst_u rst_u_b vddd vdda_sw vssa level_shifter
+xls_rst_cs l_rst_cs rst_cs rst_cs_b vddd vdda_sw vssa level_shifter
+xls_dn l_dn dn dn_b vddd vdda_sw vssa level_shifter
+xls_inj_c l_inj_c inj_c inj_b_c vddd vdda_sw vssa level_shifter
+xls_inj_p l_inj_p inj_p inj_b_p vddd vdda_sw vssa level_shifter
+xls_en_amp l_en_amp en_amp en_amp_b vddd vdda_sw vssa level_shifter
+xls_clk_cmp l_clk_cmp clk_cmp clk_cmp_b vddd vdda_sw vssa level_shifter
+xls_inj0 l_inj0 inj0 inj_b0 vddd vdda_sw vssa level_shifter
+xls_inj1 l_inj1 inj1 inj_b1 vddd vdda_sw vssa level_shifter
+xls_inj2 l_inj2 inj2 inj_b2 vddd vdda_sw vssa level_shifter
+xls_inj3 l_inj3 inj3 inj_b3 vddd vdda_sw vssa level_shifter
+xls_inj4 l_inj4 inj4 inj_b4 vddd vdda_sw vssa level_shifter
+xls_inj5 l_inj5 inj5 inj_b5 vddd vdda_sw vssa level_shifter
+xls_inj6 l_inj6 inj6 inj_b6 vddd vdda_sw vssa level_shifter
+xls_tc0 l_tc0 tc0 tc_b0 vddd vdda_sw vssa level_shifter
+xls_tc1 l_tc1 tc1 tc_b1 vddd vdda_sw vssa level_shifter
+xls_tc2 l_tc2 tc2 tc_b2 vddd vdda_sw vssa level_shifter
+xls_tc3 l_tc3 tc3 tc_b3 vddd vdda_sw vssa level_shifter
+xls_tc4 l_tc4 tc4 tc_b4 vddd vdda_sw vssa level_shifter
+xls_tc5 l_tc5 tc5 tc_b5 vddd vdda_sw vssa level_shifter
+xls_tc6 l_tc6 tc6 tc_b6 vddd vdda_sw vssa level_shifter
+xls_tp0 l_tp0 tp0 tp_b0 vddd vdda_sw vssa level_shifter
+xls_tp1 l_tp1 tp1 tp_b1 vddd vdda_sw vssa level_shifter
+xls_tp2 l_tp2 tp2 tp_b2 vddd vdda_sw vssa level_shifter
+xls_tp3 l_tp3 tp3 tp_b3 vddd vdda_sw vssa level_shifter
+xls_tp4 l_tp4 tp4 tp_b4 vddd vdda_sw vssa level_shifter
+xls_tp5 l_tp5 tp5 tp_b5 vddd vdda_sw vssa level_shifter
+xls_tp6 l_tp6 tp6 tp_b6 vddd vdda_sw vssa level_shifter
+.ends column
