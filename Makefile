@@ -36,3 +36,11 @@ build/rtl/acacolumnsar_cosim.vvp: $(RTL)
 
 test:
 	tclsh tests/run.tcl
+
+# one conversion run of the whole column at the typical corner, four inputs across range
+column: netlists rtl
+	signoff sim signoff/acacolumnsar.toml column --corner tt | tee build/column_tt.log
+
+# the whole sign-off, as CI runs it
+signoff: netlists rtl
+	signoff run signoff/acacolumnsar.toml

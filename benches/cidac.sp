@@ -8,12 +8,13 @@ cidac bench: pedestal, fine pull-down and pull-up 32, eight coarse steps and the
 * supplies and bias lines through their source impedance
 vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 1
-vpd vb_pd_s 0 0.90
+vpd vb_pd_s 0 1.045
 rpd vb_pd_s vb_pd 10k
-cpd vb_pd 0 2p
-vpu vb_pu_s 0 {vdd-1.033}
+* the column's own decoupling of the bias lines
+xcpd vb_pd 0 cap_cmim w=20u l=20u
+vpu vb_pu_s 0 {vdd-1.2}
 rpu vb_pu_s vb_pu 10k
-cpu vb_pu 0 2p
+xcpu vb_pu 0 cap_cmim w=20u l=20u
 vcm vcm 0 {vdd-0.25}
 
 * in_dac held at vcm until 1.5 us, then floating; the preamplifier gate is its load
@@ -25,7 +26,8 @@ xdac in_dac xc xd xu inj_b_c inj_b_p inj0 inj1 inj2 inj3 inj4 inj5 inj6
 + inj_b0 inj_b1 inj_b2 inj_b3 inj_b4 inj_b5 inj_b6 dn dn_b rst_cs rst_cs_b rst_cd_b rst_u
 + tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6 vb_pd vb_pu vdda 0 cidac
 
-* controls with 5 ns edges through 2 kOhm, as from a level shifter
+* controls with 5 ns edges through 2 kOhm, as from a level shifter; the injections start
+* 10 ns after the cs reset opens and last 265 ns, as the column's inject window does at tt
 vhold hold_s 0 pwl(0 0 0u 0 0.005u {vdd} 1.5u {vdd} 1.505u 0)
 rhold hold_s hold 2k
 vholdb hold_b_s 0 pwl(0 0 1.5u 0 1.505u {vdd})
@@ -42,33 +44,33 @@ vdn dn_s 0 pwl(0 0 2.5u 0 2.505u {vdd} 4.5u {vdd} 4.505u 0 5.5u 0 5.505u {vdd} 1
 rdn dn_s dn 2k
 vdnb dn_b_s 0 pwl(0 {vdd} 2.5u {vdd} 2.505u 0 4.5u 0 4.505u {vdd} 5.5u {vdd} 5.505u 0 17u 0 17.005u {vdd})
 rdnb dn_b_s dn_b 2k
-vinjp inj_b_p_s 0 pwl(0 {vdd} 3u {vdd} 3.005u 0 3.5u 0 3.505u {vdd})
+vinjp inj_b_p_s 0 pwl(0 {vdd} 3.01u {vdd} 3.015u 0 3.275u 0 3.28u {vdd})
 rinjp inj_b_p_s inj_b_p 2k
-vinjc inj_b_c_s 0 pwl(0 {vdd} 6u {vdd} 6.005u 0 6.5u 0 6.505u {vdd} 7u {vdd} 7.005u 0 7.5u 0 7.505u {vdd} 8u {vdd} 8.005u 0 8.5u 0 8.505u {vdd} 9u {vdd} 9.005u 0 9.5u 0 9.505u {vdd} 10u {vdd} 10.005u 0 10.5u 0 10.505u {vdd} 11u {vdd} 11.005u 0 11.5u 0 11.505u {vdd} 12u {vdd} 12.005u 0 12.5u 0 12.505u {vdd} 13u {vdd} 13.005u 0 13.5u 0 13.505u {vdd})
+vinjc inj_b_c_s 0 pwl(0 {vdd} 6.01u {vdd} 6.015u 0 6.275u 0 6.28u {vdd} 7.01u {vdd} 7.015u 0 7.275u 0 7.28u {vdd} 8.01u {vdd} 8.015u 0 8.275u 0 8.28u {vdd} 9.01u {vdd} 9.015u 0 9.275u 0 9.28u {vdd} 10.01u {vdd} 10.015u 0 10.275u 0 10.28u {vdd} 11.01u {vdd} 11.015u 0 11.275u 0 11.28u {vdd} 12.01u {vdd} 12.015u 0 12.275u 0 12.28u {vdd} 13.01u {vdd} 13.015u 0 13.275u 0 13.28u {vdd})
 rinjc inj_b_c_s inj_b_c 2k
-vinj0 inj0_s 0 pwl(0 0 14u 0 14.005u {vdd} 14.5u {vdd} 14.505u 0 15u 0 15.005u {vdd} 15.5u {vdd} 15.505u 0 16u 0 16.005u {vdd} 16.5u {vdd} 16.505u 0)
+vinj0 inj0_s 0 pwl(0 0 14.01u 0 14.015u {vdd} 14.275u {vdd} 14.28u 0 15.01u 0 15.015u {vdd} 15.275u {vdd} 15.28u 0 16.01u 0 16.015u {vdd} 16.275u {vdd} 16.28u 0)
 rinj0 inj0_s inj0 2k
-vinjb0 inj_b0_s 0 pwl(0 {vdd} 14u {vdd} 14.005u 0 14.5u 0 14.505u {vdd} 15u {vdd} 15.005u 0 15.5u 0 15.505u {vdd} 16u {vdd} 16.005u 0 16.5u 0 16.505u {vdd})
+vinjb0 inj_b0_s 0 pwl(0 {vdd} 14.01u {vdd} 14.015u 0 14.275u 0 14.28u {vdd} 15.01u {vdd} 15.015u 0 15.275u 0 15.28u {vdd} 16.01u {vdd} 16.015u 0 16.275u 0 16.28u {vdd})
 rinjb0 inj_b0_s inj_b0 2k
-vinj1 inj1_s 0 pwl(0 0 14u 0 14.005u {vdd} 14.5u {vdd} 14.505u 0)
+vinj1 inj1_s 0 pwl(0 0 14.01u 0 14.015u {vdd} 14.275u {vdd} 14.28u 0)
 rinj1 inj1_s inj1 2k
-vinjb1 inj_b1_s 0 pwl(0 {vdd} 14u {vdd} 14.005u 0 14.5u 0 14.505u {vdd})
+vinjb1 inj_b1_s 0 pwl(0 {vdd} 14.01u {vdd} 14.015u 0 14.275u 0 14.28u {vdd})
 rinjb1 inj_b1_s inj_b1 2k
-vinj2 inj2_s 0 pwl(0 0 14u 0 14.005u {vdd} 14.5u {vdd} 14.505u 0)
+vinj2 inj2_s 0 pwl(0 0 14.01u 0 14.015u {vdd} 14.275u {vdd} 14.28u 0)
 rinj2 inj2_s inj2 2k
-vinjb2 inj_b2_s 0 pwl(0 {vdd} 14u {vdd} 14.005u 0 14.5u 0 14.505u {vdd})
+vinjb2 inj_b2_s 0 pwl(0 {vdd} 14.01u {vdd} 14.015u 0 14.275u 0 14.28u {vdd})
 rinjb2 inj_b2_s inj_b2 2k
-vinj3 inj3_s 0 pwl(0 0 14u 0 14.005u {vdd} 14.5u {vdd} 14.505u 0)
+vinj3 inj3_s 0 pwl(0 0 14.01u 0 14.015u {vdd} 14.275u {vdd} 14.28u 0)
 rinj3 inj3_s inj3 2k
-vinjb3 inj_b3_s 0 pwl(0 {vdd} 14u {vdd} 14.005u 0 14.5u 0 14.505u {vdd})
+vinjb3 inj_b3_s 0 pwl(0 {vdd} 14.01u {vdd} 14.015u 0 14.275u 0 14.28u {vdd})
 rinjb3 inj_b3_s inj_b3 2k
-vinj4 inj4_s 0 pwl(0 0 14u 0 14.005u {vdd} 14.5u {vdd} 14.505u 0)
+vinj4 inj4_s 0 pwl(0 0 14.01u 0 14.015u {vdd} 14.275u {vdd} 14.28u 0)
 rinj4 inj4_s inj4 2k
-vinjb4 inj_b4_s 0 pwl(0 {vdd} 14u {vdd} 14.005u 0 14.5u 0 14.505u {vdd})
+vinjb4 inj_b4_s 0 pwl(0 {vdd} 14.01u {vdd} 14.015u 0 14.275u 0 14.28u {vdd})
 rinjb4 inj_b4_s inj_b4 2k
-vinj5 inj5_s 0 pwl(0 0 4u 0 4.005u {vdd} 4.5u {vdd} 4.505u 0 5u 0 5.005u {vdd} 5.5u {vdd} 5.505u 0 14u 0 14.005u {vdd} 14.5u {vdd} 14.505u 0)
+vinj5 inj5_s 0 pwl(0 0 4.01u 0 4.015u {vdd} 4.275u {vdd} 4.28u 0 5.01u 0 5.015u {vdd} 5.275u {vdd} 5.28u 0 14.01u 0 14.015u {vdd} 14.275u {vdd} 14.28u 0)
 rinj5 inj5_s inj5 2k
-vinjb5 inj_b5_s 0 pwl(0 {vdd} 4u {vdd} 4.005u 0 4.5u 0 4.505u {vdd} 5u {vdd} 5.005u 0 5.5u 0 5.505u {vdd} 14u {vdd} 14.005u 0 14.5u 0 14.505u {vdd})
+vinjb5 inj_b5_s 0 pwl(0 {vdd} 4.01u {vdd} 4.015u 0 4.275u 0 4.28u {vdd} 5.01u {vdd} 5.015u 0 5.275u 0 5.28u {vdd} 14.01u {vdd} 14.015u 0 14.275u 0 14.28u {vdd})
 rinjb5 inj_b5_s inj_b5 2k
 vinj6 inj6 0 0
 vinjb6 inj_b6 0 {vdd}

@@ -23,10 +23,9 @@ set vddd [need SIGNOFF_VDDD]
 # trims at mid code and fixed bias lines until the model's calibration exists
 set trim_coarse 64
 set trim_pedestal 64
-set vb_pd 0.90
-set vb_pu [expr {$vdd - 1.033}]
+set vb_pd 1.045
+set vb_pu [expr {$vdd - 1.2}]
 set vcm [expr {$vdd - 0.25}]
-set vbn 0.62
 
 # floating-diffusion drops of the four conversions, volts
 set fd_steps {0.0 0.2 0.4 0.6}
@@ -52,6 +51,9 @@ set start_pwl "0 0 [us 3.7] 0 [us 3.705] {vddd} [us 4.6] {vddd} [us 4.605] 0"
 for {set j 0} {$j < $count} {incr j} {
     set t0 [expr {$first + $j * $period}]
     set low [expr {$fd_reset - [lindex $fd_steps $j]}]
+    if {$j > 0} {
+        append fd " [us [expr {$t0 - 0.02}]] [expr {$fd_reset - [lindex $fd_steps [expr {$j - 1}]]}]"
+    }
     append fd " [us $t0] $fd_reset [us [expr {$t0 + 6.6}]] $fd_reset [us [expr {$t0 + 6.7}]] $low"
     if {$j < $count - 1} {
         set s [expr {$t0 + 38.7}]
@@ -88,8 +90,13 @@ vb_pu vb_pu_s 0 $vb_pu
 rb_pu vb_pu_s vb_pu 10k
 vcm vcm_s 0 $vcm
 rcm vcm_s vcm 1k
-vbn vbn_s 0 $vbn
-rbn vbn_s vbn 10k
+* the tail bias is a 0.5 uA diode reference shared by the array; only the line into this
+* column is counted
+vbn_sup vbn_sup 0 {vdd}
+ibn vbn_sup vbn_ref 0.5u
+xbn vbn_ref vbn_ref 0 0 sg13_hv_nmos w=2u l=2u
+vbn vbn_ref vbn_s 0
+rbn vbn_s vbn 20k
 
 * pixel: source follower, row select, column current source and 2 pF of line
 vfd fd_s 0 pwl($fd)
@@ -107,9 +114,11 @@ vclk clk 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 vrst rst_n 0 pwl(0 0 2.2u 0 2.205u {vddd})
 vstart start 0 pwl($start_pwl)
 vlow low 0 0
+* one threshold, so no input is ever unknown: a clock edge through an unknown band
+* reaches Icarus as two edges and the sequencer counts a cycle twice
 abridge_in \[low low dec low low start low rst_n clk\]
 + \[scan_en_d scan_in_d dec_d mode1_d mode0_d start_d pd_d rst_n_d clk_d\] bridge_in
-.model bridge_in adc_bridge(in_low={0.35*vddd} in_high={0.65*vddd} rise_delay=1n fall_delay=1n)
+.model bridge_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n)
 "
 set outputs {}
 foreach name [lreverse $control_names] { lappend outputs ${name}_d }
@@ -145,8 +154,8 @@ puts $deck ".control
 set num_threads=1
 save v(col) v(b_code_valid) v(b_code0) v(b_code1) v(b_code2) v(b_code3) v(b_code4) v(b_code5) v(b_code6) v(b_code7) v(b_code8) v(b_code9)
 + i(vdda) i(vb_pd) i(vb_pu) i(vcm) i(vbn) v(vdda_s) v(vb_pd_s) v(vb_pu_s) v(vcm_s) v(vbn_s) v(xcol.in_dac) v(xcol.in_sig)
-tran 2n [us $stop]
-let power = -v(vdda_s)*i(vdda) - v(vb_pd_s)*i(vb_pd) - v(vb_pu_s)*i(vb_pu) - v(vcm_s)*i(vcm) - v(vbn_s)*i(vbn)
+tran 20n [us $stop] 0 20n
+let power = -v(vdda_s)*i(vdda) - v(vb_pd_s)*i(vb_pd) - v(vb_pu_s)*i(vb_pu) - v(vcm_s)*i(vcm) + v(vbn_s)*i(vbn)
 meas tran energy integ power from=[us $t1] to=[us [expr {$t1 + $period}]]
 let energy_pj = energy*1e12
 print energy_pj"

@@ -8,10 +8,10 @@ droop bench: reset level held on the DAC node for 40 us with every ci-cell idle,
 vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 1
 vddd vddd 0 {vddd}
-vpd vb_pd_s 0 0.90
+vpd vb_pd_s 0 1.045
 rpd vb_pd_s vb_pd 10k
 xdpd vb_pd 0 cap_cmim w=20u l=20u
-vpu vb_pu_s 0 {vdd-1.033}
+vpu vb_pu_s 0 {vdd-1.2}
 rpu vb_pu_s vb_pu 10k
 xdpu vb_pu 0 cap_cmim w=20u l=20u
 vcm vcm_s 0 {vdd-0.25}

@@ -1,5 +1,6 @@
 # sequencer logic bench: the self-checking Icarus bench and its reset test
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts logicreport.tcl]
 if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
     puts stderr "logic: SIGNOFF_DIR is not set"
     exit 2
@@ -11,16 +12,8 @@ if {[catch {exec vvp -n $image} output]} {
     puts stderr "logic: the bench did not finish: $output"
     exit 1
 }
-set figures [dict create]
-foreach {pattern name} {{^failures = (\d+)$} failures {^unknown_outputs = (\d+)$} unknown_outputs
-                        {^start to code_valid: (\d+) cycles$} conversion_cycles} {
-    set found 0
-    foreach line [split $output \n] {
-        if {[regexp $pattern [string trim $line] -> value]} { dict set figures $name $value; set found 1 }
-    }
-    if {!$found} {
-        puts stderr "logic: the bench printed no $name"
-        exit 1
-    }
+if {[catch {logicreport::figures $output} figures]} {
+    puts stderr "logic: $figures"
+    exit 1
 }
 dict for {name value} $figures { puts "$name = $value" }

@@ -10,9 +10,9 @@ vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 1
 vddd vddd_s 0 {vddd}
 rddd vddd_s vddd 1
-vb_pd vb_pd_s 0 0.90
+vb_pd vb_pd_s 0 1.045
 rb_pd vb_pd_s vb_pd 10k
-vb_pu vb_pu_s 0 {vdd-1.033}
+vb_pu vb_pu_s 0 {vdd-1.2}
 rb_pu vb_pu_s vb_pu 10k
 vcm vcm_s 0 {vdd-0.25}
 rcm vcm_s vcm 1k

@@ -19,11 +19,11 @@ C {lab_pin.sym} 280 0 0 0 {name=g2 lab=gd}
 C {lab_pin.sym} 320 -30 0 0 {name=t2 lab=vdda}
 C {lab_pin.sym} 320 30 0 0 {name=b2 lab=cs}
 C {lab_pin.sym} 320 0 0 0 {name=k2 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M3 l=0.5u w=0.3u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-T {cs reset, settles well within the 500 ns clock-low half} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M3 l=0.45u w=0.15u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+T {cs reset, smallest device: its channel charge lands on cs when it opens and adds to the step} 640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 0 0 0 {name=g3 lab=rst}
 C {lab_pin.sym} 620 -30 0 0 {name=t3 lab=cs}
-C {lab_pin.sym} 620 30 0 0 {name=b3 lab=r}
+C {lab_pin.sym} 620 30 0 0 {name=b3 lab=vssa}
 C {lab_pin.sym} 620 0 0 0 {name=k3 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=M4 l=0.5u w=0.3u ng=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 T {gate pass from vb_pd, body on vb_pd so it turns on at ss} 40 190 0 0 0.2 0.2 {}
@@ -85,12 +85,6 @@ C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=C3 model=cparasitic C=0.2f spicep
 T {wire load, dummy gate} 1220 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 270 0 0 {name=pp14 lab=gd}
 C {lab_pin.sym} 1200 330 0 0 {name=pq14 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M12 l=0.5u w=0.3u ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-T {reset cut by inj_b itself, off before the cascode gate rises, because rst_cs and inj change on one clock edge} 940 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 0 0 0 {name=g40 lab=inj_b}
-C {lab_pin.sym} 920 -30 0 0 {name=t40 lab=r}
-C {lab_pin.sym} 920 30 0 0 {name=b40 lab=vssa}
-C {lab_pin.sym} 920 0 0 0 {name=k40 lab=vssa}
 C {iopin.sym} -400 -200 0 0 {name=p_out lab=out}
 C {iopin.sym} -400 -180 0 0 {name=p_cs lab=cs}
 C {iopin.sym} -400 -160 0 0 {name=p_inj_b lab=inj_b}

@@ -34,11 +34,11 @@ C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C7 model=cap_cmim w=1.53u l=1.53u m=
 T {xu node, as xd} 1520 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 -30 0 0 {name=pt7 lab=xu}
 C {lab_pin.sym} 1500 30 0 0 {name=pb7 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 1750 0 0 0 {name=C8 model=cap_cmim w=1.53u l=1.53u m=34 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1750 0 0 0 {name=C8 model=cap_cmim w=1.53u l=1.53u m=27 spiceprefix=X}
 T {coarse cs, 112 LSB with its bank at mid code} 1770 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1750 -30 0 0 {name=pt8 lab=cs_c}
 C {lab_pin.sym} 1750 30 0 0 {name=pb8 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C9 model=cap_cmim w=1.53u l=1.53u m=68 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C9 model=cap_cmim w=1.53u l=1.53u m=43 spiceprefix=X}
 T {pedestal cs, 120 LSB with its bank at mid code} 20 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 170 0 0 {name=pt9 lab=cs_p}
 C {lab_pin.sym} 0 230 0 0 {name=pb9 lab=vssa}

@@ -8,12 +8,14 @@
 xarray in_dac xc xd xu cs_c cs_p cs_d0 cs_d1 cs_d2 cs_d3 cs_d4 cs_d5 cs_d6
 + cs_u0 cs_u1 cs_u2 cs_u3 cs_u4 cs_u5 cs_u6 vssa cidac_array
 
-* coarse cell; devices scaled with cs so its charge follows vb_pd like a fine cell's
-xcoarse xc cs_c inj_b_c dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=34
+* coarse cell; devices scaled with its whole cs node (MIM, bank at mid code and junctions,
+* about 52 units) so its charge follows vb_pd and the inject window like a fine cell's
+xcoarse xc cs_c inj_b_c dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=52
 xtrim_c cs_c tc0 tc1 tc2 tc3 tc4 tc5 tc6 vssa trim_bank
 
-* pedestal cell, about 120 LSB, on xd so it tracks the fine LSB; three banks give 0.4 LSB a code
-xpedestal xd cs_p inj_b_p dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=68
+* pedestal cell, about 120 LSB, on xd so it tracks the fine LSB; three banks give 0.4 LSB a code,
+* and the devices are scaled with the whole cs node (about 119 units)
+xpedestal xd cs_p inj_b_p dn dn_b rst_cs vb_pd vdda vssa cicell_pd m=119
 xtrim_p0 cs_p tp0 tp1 tp2 tp3 tp4 tp5 tp6 vssa trim_bank
 xtrim_p1 cs_p tp0 tp1 tp2 tp3 tp4 tp5 tp6 vssa trim_bank
 xtrim_p2 cs_p tp0 tp1 tp2 tp3 tp4 tp5 tp6 vssa trim_bank

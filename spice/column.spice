@@ -1,3 +1,18 @@
+* short inject window: every cell fires for the first part of the clock-high half only, so
+* in_dac has settled for most of the half cycle before the latch strobes at the falling edge;
+* rst_cs_b rises exactly when an injection starts, and the window closes a delay later
+.subckt inject_gate in win inj inj_b vdd vss
+* nand of the shifter output and the window, then the true output for the pull-up cells
+xn1 inj_b in n vss sg13_hv_nmos w=1u l=0.45u
+xn2 n win vss vss sg13_hv_nmos w=1u l=0.45u
+xp1 inj_b in vdd vdd sg13_hv_pmos w=1u l=0.45u
+xp2 inj_b win vdd vdd sg13_hv_pmos w=1u l=0.45u
+xn3 inj inj_b vss vss sg13_hv_nmos w=0.5u l=0.45u
+xp3 inj inj_b vdd vdd sg13_hv_pmos w=1u l=0.45u
+xw1 inj_b vss cparasitic c=5f
+xw2 inj vss cparasitic c=5f
+.ends inject_gate
+
 * acacolumnsar column: CDS input, comparator, c-ciDAC and the level shifters from the sequencer
 * logic inputs (l_*) are vddd levels from the sequencer's standard cells
 .subckt column col dec vcm vbn vb_pd vb_pu
@@ -21,9 +36,39 @@ xw_sig in_sig vssa cparasitic c=20f
 xcmp in_sig in_dac dec az az_b en_amp clk_cmp vbn vdda vddd vssa comparator
 
 * c-ciDAC
-xdac in_dac xc xd xu inj_b_c inj_b_p inj0 inj1 inj2 inj3 inj4 inj5 inj6
+xdac in_dac xc xd xu inj_b_c inj_b_p injg0 injg1 injg2 injg3 injg4 injg5 injg6
 + inj_b0 inj_b1 inj_b2 inj_b3 inj_b4 inj_b5 inj_b6 dn dn_b rst_cs rst_cs_b rst_cd_b rst_u
 + tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6 vb_pd vb_pu vdda_sw vssa cidac
+
+* inject window, about 150 ns at tt: a starved inverter on a MIM delays rst_cs_b,
+* and the nand passes rst_cs_b until the delayed copy arrives
+xw_i1n w1 rst_cs_b vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+xw_i1p w1 rst_cs_b vdda_sw vdda_sw sg13_hv_pmos w=1u l=0.45u
+xw_i2n w2 w1 vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+xw_i2p w2 w1 vdda_sw vdda_sw sg13_hv_pmos w=0.3u l=10u
+xw_cap w2 vssa cap_cmim w=11u l=11u
+xw_i3n w3 w2 vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+xw_i3p w3 w2 vdda_sw vdda_sw sg13_hv_pmos w=1u l=0.45u
+xw_n1 win_b rst_cs_b wn vssa sg13_hv_nmos w=1u l=0.45u
+xw_n2 wn w3 vssa vssa sg13_hv_nmos w=1u l=0.45u
+xw_p1 win_b rst_cs_b vdda_sw vdda_sw sg13_hv_pmos w=1u l=0.45u
+xw_p2 win_b w3 vdda_sw vdda_sw sg13_hv_pmos w=1u l=0.45u
+xw_i4n win win_b vssa vssa sg13_hv_nmos w=1u l=0.45u
+xw_i4p win win_b vdda_sw vdda_sw sg13_hv_pmos w=2u l=0.45u
+xw_l1 w1 vssa cparasitic c=2f
+xw_l2 w3 vssa cparasitic c=2f
+xw_l3 win vssa cparasitic c=20f
+
+* gated inject lines: pull-down cells take the low-active output, pull-up cells the true one
+xg_c inj_c win inj_g_c inj_b_c vdda_sw vssa inject_gate
+xg_p inj_p win inj_g_p inj_b_p vdda_sw vssa inject_gate
+xg_0 inj0 win injg0 inj_b0 vdda_sw vssa inject_gate
+xg_1 inj1 win injg1 inj_b1 vdda_sw vssa inject_gate
+xg_2 inj2 win injg2 inj_b2 vdda_sw vssa inject_gate
+xg_3 inj3 win injg3 inj_b3 vdda_sw vssa inject_gate
+xg_4 inj4 win injg4 inj_b4 vdda_sw vssa inject_gate
+xg_5 inj5 win injg5 inj_b5 vdda_sw vssa inject_gate
+xg_6 inj6 win injg6 inj_b6 vdda_sw vssa inject_gate
 
 * local decoupling of the ci-cell bias lines against the cascode gate kicks
 xdecap_pd vb_pd vssa cap_cmim w=20u l=20u m=1
@@ -36,17 +81,17 @@ xls_rst_cd l_rst_cd rst_cd rst_cd_b vddd vdda_sw vssa level_shifter
 xls_rst_u l_rst_u rst_u rst_u_b vddd vdda_sw vssa level_shifter
 xls_rst_cs l_rst_cs rst_cs rst_cs_b vddd vdda_sw vssa level_shifter
 xls_dn l_dn dn dn_b vddd vdda_sw vssa level_shifter
-xls_inj_c l_inj_c inj_c inj_b_c vddd vdda_sw vssa level_shifter
-xls_inj_p l_inj_p inj_p inj_b_p vddd vdda_sw vssa level_shifter
+xls_inj_c l_inj_c inj_c inj_c_n vddd vdda_sw vssa level_shifter
+xls_inj_p l_inj_p inj_p inj_p_n vddd vdda_sw vssa level_shifter
 xls_en_amp l_en_amp en_amp en_amp_b vddd vdda_sw vssa level_shifter
 xls_clk_cmp l_clk_cmp clk_cmp clk_cmp_b vddd vdda_sw vssa level_shifter
-xls_inj0 l_inj0 inj0 inj_b0 vddd vdda_sw vssa level_shifter
-xls_inj1 l_inj1 inj1 inj_b1 vddd vdda_sw vssa level_shifter
-xls_inj2 l_inj2 inj2 inj_b2 vddd vdda_sw vssa level_shifter
-xls_inj3 l_inj3 inj3 inj_b3 vddd vdda_sw vssa level_shifter
-xls_inj4 l_inj4 inj4 inj_b4 vddd vdda_sw vssa level_shifter
-xls_inj5 l_inj5 inj5 inj_b5 vddd vdda_sw vssa level_shifter
-xls_inj6 l_inj6 inj6 inj_b6 vddd vdda_sw vssa level_shifter
+xls_inj0 l_inj0 inj0 inj_n0 vddd vdda_sw vssa level_shifter
+xls_inj1 l_inj1 inj1 inj_n1 vddd vdda_sw vssa level_shifter
+xls_inj2 l_inj2 inj2 inj_n2 vddd vdda_sw vssa level_shifter
+xls_inj3 l_inj3 inj3 inj_n3 vddd vdda_sw vssa level_shifter
+xls_inj4 l_inj4 inj4 inj_n4 vddd vdda_sw vssa level_shifter
+xls_inj5 l_inj5 inj5 inj_n5 vddd vdda_sw vssa level_shifter
+xls_inj6 l_inj6 inj6 inj_n6 vddd vdda_sw vssa level_shifter
 xls_tc0 l_tc0 tc0 tc_b0 vddd vdda_sw vssa level_shifter
 xls_tc1 l_tc1 tc1 tc_b1 vddd vdda_sw vssa level_shifter
 xls_tc2 l_tc2 tc2 tc_b2 vddd vdda_sw vssa level_shifter

@@ -14,7 +14,7 @@ vlow low 0 0
 * bridges into the logic
 abridge_in [low low dec low low start low rst_n clk]
 + [scan_en_d scan_in_d dec_d mode1_d mode0_d start_d pd_d rst_n_d clk_d] bridge_in
-.model bridge_in adc_bridge(in_low=0.4 in_high=0.8 rise_delay=1n fall_delay=1n)
+.model bridge_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n)
 
 * sequencer
 aseq [scan_en_d scan_in_d dec_d mode1_d mode0_d start_d pd_d rst_n_d clk_d]

@@ -17,7 +17,7 @@ A 0.5/4 um NMOS with its gate at vssa leaks 0.17 pA at ff, 70 C, which is 34 pA 
 ngspice applies an m on a subcircuit instance only to elements that carry no m of their own. xschem writes m=1 on every device, so every weighted cell simulated as a unit cell and the trim banks moved the coarse step by 1 % instead of 14 %. The ci-cell devices now carry no m (their format leaves it out), and the pedestal uses three trim_bank instances instead of one with m=3.
 
 ### Reset and inject changed on the same clock edge
-The sequencer ends rst_cs on the rising edge at which an injection starts, because it has no earlier edge. A reset still on while the cascode opens takes charge from the node into vssa. Each cell now cuts its own reset path with inj (a series device on inj_b for the pull-down, on inj for the pull-up), which turns off before the cascode gate has risen.
+The sequencer ends rst_cs on the rising edge at which an injection starts, because it has no earlier edge. A reset still on while the cascode opens would take charge from the node into vssa. A series device on inj in each cell's reset path was tried first, but in the column run it isolated the reset transistor just as that one opened, so its whole channel charge landed on cs. cs started each firing 137 mV below vssa, and the pull-down steps came out 35 % larger than the pull-up steps. The series device is gone. The column's inject window is derived from rst_cs_b, so it opens some nanoseconds after the resets have opened, and the reset transistors are the smallest devices (0.15/0.45 um), whose channel charge moves cs by less than a tenth as much.
 
 ### Trim units too small for the coarse charge
 With 0.22/0.45 um units the coarse trim reached 7 % each way against the 12 % needed (cidac bench, tt). The unit is now 0.3/0.5 um, about 0.7 fF more when on, and the coarse cs was reduced to 34 units so that one code is 0.27 % of the step. The trim then spans -13.9 % to +13.7 % and the pedestal trim 0.33 LSB a code.
@@ -31,10 +31,21 @@ The cidac bench first held in_dac with an NMOS switch, which cannot pass vcm = v
 ### Simulator tolerance hid the coarse spread
 With reltol = 1e-4 a node at 1.5 V is resolved to about 150 uV, which is 0.3 % of a 50 mV coarse step. The cidac bench runs with reltol = 1e-5 and vntol = 1e-7.
 
+### Injection ran into the strobe
+The first column run fired every cell for the whole clock-high half, so the charge transfer was still in its logarithmic tail when the latch strobed at the falling edge. Twelve percent of a coarse step arrived in the last 250 ns, the preamplifier was still recovering from the clipped state at the strobe, and a coarse decision came out wrong 15 LSB from the input (column run at tt). The 1 MHz clock offers no earlier edge, so the column now makes its own inject window. rst_cs_b rises exactly when an injection starts, a starved inverter on a MIM delays it, and a nand passes each inject line only until the delayed copy arrives. The window is 264 ns at tt, which leaves the preamplifier about 240 ns after the last charge has moved. The cells' charge is smaller for the shorter transfer, so vb_pd rose from 0.90 V to 0.98 V.
+
 ## Sequencer
+
+### A clock through an unknown band is counted twice
+The whole-column run first placed the conversion one or two cycles off and skipped coarse strobes. The adc_bridge that feeds the clock into d_cosim had separate low and high thresholds, so every slow edge passed through an unknown state, and Icarus takes both 0 to x and x to 1 as rising edges. A small test deck with 50 ns clock edges showed code_valid at 30.5 us instead of 57.5 us. Every bridge into the sequencer now has one threshold at half of vddd, and the same deck then gives the expected times.
 
 ### xu reset opens half a cycle early
 The xu reset opens at the falling edge of cycle 1 instead of the rising edge of cycle 2. Opening it on the edge of the first lift firing would lose part of the lift charge through the reset switch.
+
+## Comparator
+
+### Set-reset latch at its balance point in power-down
+The first powerdown run at ff, 70 C drew 11.6 uA from vdda. The operating point had settled the latch's NOR pair at its balance point, both outputs at 0.80 V, and in power-down nothing moves it away. A small PMOS now sets q while az_b is low, which holds in auto-zero and in power-down, where both az lines fall with the headered rail. The same bench then reads 0.13 nA, and the comparator bench's trip point and recovery are unchanged at tt.
 
 ## Level shifter and sampling switch
 
