@@ -56,8 +56,9 @@ for {set j 0} {$j < $count} {incr j} {
     }
     append fd " [us $t0] $fd_reset [us [expr {$t0 + 6.6}]] $fd_reset [us [expr {$t0 + 6.7}]] $low"
     if {$j < $count - 1} {
-        set s [expr {$t0 + 38.7}]
-        append start_pwl " [us $s] 0 [us [expr {$s + 0.005}]] {vddd} [us [expr {$s + 0.9}]] {vddd} [us [expr {$s + 0.905}]] 0"
+        # a start is taken at the rising edge that ends cycle 39, so the pulse spans it
+        set s [expr {$t0 + 39.7}]
+        append start_pwl " [us $s] 0 [us [expr {$s + 0.005}]] {vddd} [us [expr {$s + 0.6}]] {vddd} [us [expr {$s + 0.605}]] 0"
     }
 }
 
