@@ -160,13 +160,13 @@ T {nor latch} 1440 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M25 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l97 lab=q}
 C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=sp}
-C {lab_pin.sym} 20 1070 0 1 {name=l99 lab=vssa}
+C {lab_pin.sym} 20 1070 0 1 {name=l99 lab=qs}
 C {lab_pin.sym} 20 1040 2 0 {name=l100 lab=vssa}
 T {nor latch} -60 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1040 0 0 {name=M26 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1010 0 1 {name=l101 lab=q}
 C {lab_pin.sym} 280 1040 0 0 {name=l102 lab=qb}
-C {lab_pin.sym} 320 1070 0 1 {name=l103 lab=vssa}
+C {lab_pin.sym} 320 1070 0 1 {name=l103 lab=qs}
 C {lab_pin.sym} 320 1040 2 0 {name=l104 lab=vssa}
 T {nor latch} 240 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1040 0 0 {name=M27 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -199,6 +199,12 @@ C {lab_pin.sym} 1780 1040 0 0 {name=l141 lab=az_b}
 C {lab_pin.sym} 1820 1070 0 1 {name=l142 lab=q}
 C {lab_pin.sym} 1820 1040 2 0 {name=l143 lab=vdda}
 T {sets q while az_b is low, in auto-zero and in power-down, where both az lines fall with the headered rail; a latch left at its balance point drew 12 uA} 1740 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1040 0 0 {name=M34 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1010 0 1 {name=l144 lab=qs}
+C {lab_pin.sym} 2080 1040 0 0 {name=l145 lab=az_b}
+C {lab_pin.sym} 2120 1070 0 1 {name=l146 lab=vssa}
+C {lab_pin.sym} 2120 1040 2 0 {name=l147 lab=vssa}
+T {cuts the pull-down of q while az_b is low, so M33 sets the latch instead of fighting it; twice the NOR devices so the latch keeps its speed} 2040 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l121 lab=vddd}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=qb}

@@ -45,7 +45,7 @@ The xu reset opens at the falling edge of cycle 1 instead of the rising edge of 
 ## Comparator
 
 ### Set-reset latch at its balance point in power-down
-The first powerdown run at ff, 70 C drew 11.6 uA from vdda. The operating point had settled the latch's NOR pair at its balance point, both outputs at 0.80 V, and in power-down nothing moves it away. A small PMOS now sets q while az_b is low, which holds in auto-zero and in power-down, where both az lines fall with the headered rail. The same bench then reads 0.13 nA, and the comparator bench's trip point and recovery are unchanged at tt.
+The first powerdown run at ff, 70 C drew 11.6 uA from vdda. The operating point had settled the latch's NOR pair at its balance point, both outputs at 0.80 V, and in power-down nothing moves it away. A small PMOS now sets q while az_b is low, which holds in auto-zero and in power-down, where both az lines fall with the headered rail. At ff that read 0.13 nA, but at tt the operating point landed in the other state, where the PMOS fought the NOR pull-down and drew 14 uA. An NMOS on az_b in series with the pull-down of q now cuts that path, so the PMOS sets the latch instead of fighting it. The bench then reads 0.13 nA at ff and 30 nA at tt, and the comparator bench's trip point (1.20 LSB) and recovery (no error) are unchanged at tt.
 
 ## Level shifter and sampling switch
 
