@@ -25,7 +25,50 @@ acacolumnsar is one column of a 10-bit column-parallel charge-injection SAR ADC 
 
 Every figure below comes from the schematic with estimated wire loads; nothing is extracted yet, and the model does not exist yet. The limits are the specification's, or the project's own where the row says so. Each figure names the command that made it.
 
-RESULTS_TABLE
+The column converts four column-line drops at tt, 1.8 V, 27 C with trims at mid code and fixed bias lines:
+
+| drop at the sampling instants | code |
+|---|---|
+| 0.0 mV | 1 |
+| 163.1 mV | 325 |
+| 326.9 mV | 649 |
+| 489.4 mV (98 % of full scale) | 972 |
+
+The largest distance of a code from their least-squares line is 0.47 LSB, and one code is 0.503 mV of column drop. Run: `signoff sim signoff/acacolumnsar.toml column --corner tt --at temp=27`, schematic.
+
+| row | limit | result | where | status |
+|---|---|---|---|---|
+| fit_typical | within 2 LSB | 0.47 LSB | tt, 27 C | met |
+| fit_corners | within 4 LSB | 2.65 LSB at tt, 70 C; 1.01 LSB at ss, 70 C; ff, ss -20 C and tt -20 C give no figure yet (see below) | every corner, -20 and 70 C | not met, pending |
+| droop | 488 uV | 178 uV (reset hold 9 uV, full-scale hold 178 uV) | ff, 70 C | met |
+| noise (estimate) | 250 uV | 200 uV tt, 177 uV ss, 228 uV ff | every corner | met |
+| energy | 80 pJ | 116 pJ | tt, 1.8 V, 27 C | not met, pending |
+| powerdown | 10 nA | 0.13 nA | ff, 70 C | met |
+| dnl, inl | 0.6 LSB, 2 LSB | no model yet | | pending |
+| trim_search | 1 code | no trim search yet | | stretch, not built |
+| step_ratio | 2 % | no model yet (transistors: 113 LSB a coarse step at tt) | | pending |
+| az_phase_margin | 50 deg | 89.8 deg worst | every corner | met |
+| preamp_bias | 0 mV | 130 mV | ss, 1.65 V, -20 C | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | met |
+| conversion_cycles | 40 | 28 from start to code_valid | Icarus | met |
+| route_violations, setup_slack, hold_slack | | no flow yet | | pending |
+| cidac_coarse_spread (project) | 0.25 % | 0.22 % tt, 1.17 % ss, 0.50 % ff | every corner | not met, pending |
+| cidac_coarse_trim_low and high (project) | -12 % and +12 % | -17.0 / +16.4 % tt, -14.9 / +14.7 % ss, -18.7 / +18.1 % ff | every corner | met |
+| cidac_pedestal (project) | 110 to 130 LSB | 119.4 tt, 113.5 ss, 126.4 ff | every corner | met |
+| cidac_pu_pd (project) | within 2 % | -0.86 % | tt | met |
+| cidac_xd_floor (project) | 100 mV | 157 mV tt, 132 mV ss, 149 mV ff | every corner | met |
+| level_shifter_flip (project) | 50 ns | 8.35 ns worst, 5.64 ns best | ss, -20 C, vdda 1.65 and 1.95 V, vddd 1.08 and 1.32 V | met |
+| sample_settle, sample_leak (project) | 1000 ns, 2000 fA | 503 ns ss, 10.4 fA ff | every corner | met |
+| comparator_trip (project) | 3 LSB | 1.20 LSB | tt | met |
+| comparator_recovery (project) | 0 | 0 wrong decisions | tt | met |
+
+Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository, as `.ci/run` runs it, on 2026-12-19, and from the schematic. The noise row is an estimate from preamplifier .noise and both kT/C samples, because ngspice has no periodic noise analysis. fit_corners and energy are not met yet, and signoff/pending gives the reasons. At ff the column's operating point fails in that run (timestep too small), so ff gives no fit figure, and the runs at -20 C are slower than the others.
+
+One column run (four conversions after the wake-up, 180 us of simulated time) takes about 21 minutes on an idle core at tt (`signoff sim signoff/acacolumnsar.toml column --corner tt --at temp=27`) and about 26 minutes at ss, 70 C with eight runs sharing eight cores (the clean-clone run). That is more than the 15 minutes that the design review budgeted for a run at ss.
+
+Benches whose rows sit at other corners were also run at tt, each with `signoff sim signoff/acacolumnsar.toml BENCH --corner tt`: droop 151 uV (reset hold 96 uV), powerdown 30 nA (see signoff/pending), level shifter 6.35 ns, comparator trip point 1.20 LSB.
+
+Leakage into each node at ff, 70 C (droop bench): in_dac 7.5 pA, xc 1.1 pA, xd 7.4 pA, xu 8.5 pA. The lowest xu during the full-scale hold is 427 mV, so the xu reset switch never sees a negative gate-source voltage.
 
 ## Getting started
 
