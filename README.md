@@ -39,7 +39,7 @@ The largest distance of a code from their least-squares line is 0.47 LSB, and on
 | row | limit | result | where | status |
 |---|---|---|---|---|
 | fit_typical | within 2 LSB | 0.47 LSB | tt, 27 C | met |
-| fit_corners | within 4 LSB | 2.65 LSB at tt, 70 C; 1.01 LSB at ss, 70 C; ff, ss -20 C and tt -20 C give no figure yet (see below) | every corner, -20 and 70 C | not met, pending |
+| fit_corners | within 4 LSB | 2.65 LSB at tt, 70 C; 1.01 LSB at ss, 70 C; no figure at ff or at -20 C (see below) | every corner, -20 and 70 C | not met, pending |
 | droop | 488 uV | 178 uV (reset hold 9 uV, full-scale hold 178 uV) | ff, 70 C | met |
 | noise (estimate) | 250 uV | 200 uV tt, 177 uV ss, 228 uV ff | every corner | met |
 | energy | 80 pJ | 116 pJ | tt, 1.8 V, 27 C | not met, pending |
@@ -62,7 +62,7 @@ The largest distance of a code from their least-squares line is 0.47 LSB, and on
 | comparator_trip (project) | 3 LSB | 1.20 LSB | tt | met |
 | comparator_recovery (project) | 0 | 0 wrong decisions | tt | met |
 
-Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository, as `.ci/run` runs it, on 2026-12-19, and from the schematic. The noise row is an estimate from preamplifier .noise and both kT/C samples, because ngspice has no periodic noise analysis. fit_corners and energy are not met yet, and signoff/pending gives the reasons. At ff the column's operating point fails in that run (timestep too small), so ff gives no fit figure, and the runs at -20 C are slower than the others.
+Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository, as `.ci/run` runs it, on 2026-12-19, and from the schematic. The noise row is an estimate from preamplifier .noise and both kT/C samples, because ngspice has no periodic noise analysis. fit_corners and energy are not met yet, and signoff/pending gives the reasons. At ff the column's operating point fails in that run (timestep too small), so ff gives no fit figure, and the runs at tt and ss at -20 C did not finish within the bench's 60-minute limit. The run ended SIGNOFF OPEN, with 19 of 27 rows met, the eight others listed in signoff/pending, and the planted fault caught.
 
 One column run (four conversions after the wake-up, 180 us of simulated time) takes about 21 minutes on an idle core at tt (`signoff sim signoff/acacolumnsar.toml column --corner tt --at temp=27`) and about 26 minutes at ss, 70 C with eight runs sharing eight cores (the clean-clone run). That is more than the 15 minutes that the design review budgeted for a run at ss.
 
