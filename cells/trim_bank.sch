@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {seven binary-weighted hv NMOS capacitors on a ci-cell cs node; a bit at vdda inverts the channel, at vssa leaves overlap and junction only} -400 -300 0 0 0.3 0.3 {}
-T {0.3 x 0.5 um unit: about 0.7 fF more when on, 0.27 % a code of the coarse cell; three banks in parallel give the pedestal 0.45 LSB a code} -400 -270 0 0 0.25 0.25 {}
+T {0.3 x 0.5 um unit: about 0.7 fF more when on, 0.27 % a code of the coarse cell; three banks in parallel give the pedestal about 0.4 LSB a code} -400 -270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M0 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {bit 0, 1 units} 40 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=pg0 lab=t0}

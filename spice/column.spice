@@ -40,7 +40,7 @@ xdac in_dac xc xd xu inj_b_c inj_b_p injg0 injg1 injg2 injg3 injg4 injg5 injg6
 + inj_b0 inj_b1 inj_b2 inj_b3 inj_b4 inj_b5 inj_b6 dn dn_b rst_cs rst_cs_b rst_cd_b rst_u
 + tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6 vb_pd vb_pu vdda_sw vssa cidac
 
-* inject window, about 150 ns at tt: a starved inverter on a MIM delays rst_cs_b,
+* inject window, about 260 ns at tt: a starved inverter on a MIM delays rst_cs_b,
 * and the nand passes rst_cs_b until the delayed copy arrives
 xw_i1n w1 rst_cs_b vssa vssa sg13_hv_nmos w=0.5u l=0.45u
 xw_i1p w1 rst_cs_b vdda_sw vdda_sw sg13_hv_pmos w=1u l=0.45u

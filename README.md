@@ -112,7 +112,7 @@ Both commands build the netlists from the schematics and compile the RTL first. 
 | 28 | code = 112 k + f, code_valid |
 | 29 to 39 | preamplifier off, code held |
 
-Inside a cycle, injections happen in the clock-high half and the latch strobes at the falling edge, so every decision has about 400 ns of settling. The direction line dn follows the latch output combinationally, because a registered dn would change on the same edge as the injection. The first conversion after reset or power-down is preceded by 25 wake-up cycles with resets and auto-zero closed.
+Inside a cycle, injections happen at the start of the clock-high half, inside a window of about 260 ns that the column derives from the cs reset, and the latch strobes at the falling edge, so every decision has about 240 ns of settling after the last charge has moved. The direction line dn follows the latch output combinationally, because a registered dn would change on the same edge as the injection. The first conversion after reset or power-down is preceded by 25 wake-up cycles with resets and auto-zero closed.
 
 ## Files
 
