@@ -3,6 +3,7 @@
 * rst_cs_b rises exactly when an injection starts, and the window closes a delay later
 .subckt inject_gate in win inj inj_b vdd vss
 * nand of the shifter output and the window, then the true output for the pull-up cells
+* 1 um devices drive the pass and pull gates of the 64-unit cell, about 0.2 pF, in a few ns
 xn1 inj_b in n vss sg13_hv_nmos w=1u l=0.45u
 xn2 n win vss vss sg13_hv_nmos w=1u l=0.45u
 xp1 inj_b in vdd vdd sg13_hv_pmos w=1u l=0.45u
@@ -23,11 +24,15 @@ xw2 inj vss cparasitic c=5f
 * power-down header on the shifters and ci-cells; the clamp pulls the switched rail
 * down at once, since leakage alone takes milliseconds to settle it
 xls_pd l_pd_a pd_h pd_h_b vddd vdda vssa level_shifter
+* header 20/0.5 um: a few hundred ohms against the shifters' switching current; off it leaks tens of pA
 xheader vdda_sw pd_h vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4
+* clamp 0.5/0.5 um: only discharges the rail and its decoupling, so it can be small
 xclamp vdda_sw pd_h vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1
+* 0.6 pF on the switched rail holds it while many shifters switch on one edge
 xdecap_sw vdda_sw vssa cap_cmim w=20u l=20u m=1
 
 * input coupling and sampling switch
+* cin 1 pF (25.8 um square); in_sig then follows the column line with alpha near 0.97
 xcin col in_sig cap_cmim w=25.8u l=25.8u m=1
 xsample in_sig vcm sample sample_b vdda vssa sample_tg
 xw_sig in_sig vssa cparasitic c=20f
@@ -42,6 +47,8 @@ xdac in_dac xc xd xu inj_b_c inj_b_p injg0 injg1 injg2 injg3 injg4 injg5 injg6
 
 * inject window, about 260 ns at tt: a starved inverter on a MIM delays rst_cs_b,
 * and the nand passes rst_cs_b until the delayed copy arrives
+* plain gates at 0.5/1 um drive only the next gate; the starved 0.3/10 um pull-up on 180 fF sets
+* the window, and its slow ramp through w3 costs energy (listed in signoff/pending)
 xw_i1n w1 rst_cs_b vssa vssa sg13_hv_nmos w=0.5u l=0.45u
 xw_i1p w1 rst_cs_b vdda_sw vdda_sw sg13_hv_pmos w=1u l=0.45u
 xw_i2n w2 w1 vssa vssa sg13_hv_nmos w=0.5u l=0.45u
@@ -71,6 +78,7 @@ xg_5 inj5 win injg5 inj_b5 vdda_sw vssa inject_gate
 xg_6 inj6 win injg6 inj_b6 vdda_sw vssa inject_gate
 
 * local decoupling of the ci-cell bias lines against the cascode gate kicks
+* 0.6 pF each: with the 10 kOhm line the kick of a firing recovers in about 6 ns
 xdecap_pd vb_pd vssa cap_cmim w=20u l=20u m=1
 xdecap_pu vb_pu vssa cap_cmim w=20u l=20u m=1
 

@@ -19,6 +19,9 @@ ngspice applies an m on a subcircuit instance only to elements that carry no m o
 ### Reset and inject changed on the same clock edge
 The sequencer ends rst_cs on the rising edge at which an injection starts, because it has no earlier edge. A reset still on while the cascode opens would take charge from the node into vssa. A series device on inj in each cell's reset path was tried first, but in the column run it isolated the reset transistor just as that one opened, so its whole channel charge landed on cs. cs started each firing 137 mV below vssa, and the pull-down steps came out 35 % larger than the pull-up steps. The series device is gone. The column's inject window is derived from rst_cs_b, so it opens some nanoseconds after the resets have opened, and the reset transistors are the smallest devices (0.15/0.45 um). The pull-down and pull-up steps then agree within 1 % in the cidac bench, and the fine steps of the column run at tt lie between 0.405 and 0.419 mV a unit.
 
+### Coarse-to-fine ratio moved with the inject window
+With the coarse and pedestal cells scaled to their MIM alone, the shorter inject window made the coarse step 124 fine LSB instead of 112 (cidac bench at tt, 265 ns pulses), because their cs nodes also carry the trim banks and so charged more slowly than a fine unit. Both cells are now scaled with their whole cs node (52 and 119 units), so every cell has the same current for its capacitance, and the cidac bench reads 113 LSB for the coarse step and 119 LSB for the pedestal at tt.
+
 ### Trim units too small for the coarse charge
 With 0.22/0.45 um units the coarse trim reached 7 % each way against the 12 % needed (cidac bench, tt). The unit is now 0.3/0.5 um, about 0.7 fF more when on, and the coarse cs was reduced to 34 units so that one code is 0.27 % of the step. The trim then spans -13.9 % to +13.7 % and the pedestal trim 0.33 LSB a code.
 
