@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := cicell_pd cicell_pu trim_bank cidac_array sample_tg preamp strongarm level_shifter
+CELLS := cicell_pd cicell_pu trim_bank cidac_array sample_tg preamp strongarm level_shifter inject_window
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
@@ -39,7 +39,7 @@ test:
 
 # one conversion run of the whole column at the typical corner, four inputs across range
 column: netlists rtl
-	signoff sim signoff/acacolumnsar.toml column --corner tt | tee build/column_tt.log
+	signoff sim signoff/acacolumnsar.toml column --corner tt --at temp=27 | tee build/column_tt.log
 
 # the whole sign-off, as CI runs it
 signoff: netlists rtl

@@ -24,15 +24,23 @@ set vddd [need SIGNOFF_VDDD]
 set trim_coarse 64
 set trim_pedestal 64
 set vb_pd 1.045
-set vb_pu [expr {$vdd - 1.2}]
+set vb_pu [expr {$vdd - 1.22}]
 set vcm [expr {$vdd - 0.25}]
+puts [format "trim_coarse = %d" $trim_coarse]
+puts [format "trim_pedestal = %d" $trim_pedestal]
+puts [format "vb_pd_v = %.4f" $vb_pd]
+puts [format "vb_pu_v = %.4f" $vb_pu]
 
 # floating-diffusion drops of the four conversions, volts
 set fd_steps {0.0 0.2 0.4 0.6}
 set fd_reset [expr {$vdd - 0.2}]
 
-# conversion j starts (cycle 0) at first + j * period, after a 25-cycle wake-up
-set first 29.5
+# The column starts powered down, as the powerdown bench holds it, and wakes
+# for the first conversion: pd falls at 20.2 us, the start is taken at the
+# edge at 22.5 us, and 25 wake-up cycles run before cycle 0 of conversion 0.
+set pd_end 20.2
+set start_edge 22.5
+set first [expr {$start_edge + 25.0}]
 set period 40.0
 set count [llength $fd_steps]
 set stop [expr {$first + ($count - 1) * $period + 31.0}]
@@ -45,9 +53,10 @@ exec iverilog -g2012 -o $image -s acacolumnsar_cosim \
 
 proc us {value} { return [format %.4fu $value] }
 
-# pixel drive
+# pixel drive and start pulses
 set fd "0 $fd_reset"
-set start_pwl "0 0 [us 3.7] 0 [us 3.705] {vddd} [us 4.6] {vddd} [us 4.605] 0"
+set s [expr {$start_edge - 0.8}]
+set start_pwl "0 0 [us $s] 0 [us [expr {$s + 0.005}]] {vddd} [us [expr {$s + 0.9}]] {vddd} [us [expr {$s + 0.905}]] 0"
 for {set j 0} {$j < $count} {incr j} {
     set t0 [expr {$first + $j * $period}]
     set low [expr {$fd_reset - [lindex $fd_steps $j]}]
@@ -62,28 +71,29 @@ for {set j 0} {$j < $count} {incr j} {
     }
 }
 
-set control_names {}
-foreach name {sample az rst_cd rst_u rst_cs dn inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj_c inj_p en_amp clk_cmp pd_a
-               tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6} {
-    lappend control_names $name
-}
+set control_names {sample_n az_n rst_cd_n rst_u_n rst_cs_n dn inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj_c inj_p
+                   en_amp_n clk_cmp pd_a tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6}
 set status_names {code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code_valid busy trim_flag scan_out row_rst row_tx}
+set branches {amp cmp ls win dac}
 
 set deck [open [file join $folder column.sp] w]
 puts $deck "column conversion at $::env(SIGNOFF_CORNER)"
 puts $deck ".include $header"
 puts $deck ".include $netlist"
-foreach file {cidac comparator column} {
+foreach file {cidac comparator inject_gate column} {
     puts $deck ".include [file join $root spice $file.spice]"
 }
 puts $deck ".param vddd=$vddd"
 puts $deck "
-* supplies
+* supplies; each vdda strap of the column has its own meter
 vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 1
 vddd vddd_s 0 {vddd}
-rddd vddd_s vddd 1
-
+rddd vddd_s vddd 1"
+foreach branch $branches {
+    puts $deck "vm_$branch vdda vdda_$branch 0"
+}
+puts $deck "
 * bias lines through their source impedance
 vb_pd vb_pd_s 0 $vb_pd
 rb_pd vb_pd_s vb_pd 10k
@@ -113,11 +123,12 @@ xline col 0 cap_cmim w=36.5u l=36.5u
 * logic inputs of the sequencer
 vclk clk 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 vrst rst_n 0 pwl(0 0 2.2u 0 2.205u {vddd})
+vpd pd 0 pwl(0 {vddd} [us $pd_end] {vddd} [us [expr {$pd_end + 0.005}]] 0)
 vstart start 0 pwl($start_pwl)
 vlow low 0 0
 * one threshold, so no input is ever unknown: a clock edge through an unknown band
 * reaches Icarus as two edges and the sequencer counts a cycle twice
-abridge_in \[low low dec low low start low rst_n clk\]
+abridge_in \[low low dec low low start pd rst_n clk\]
 + \[scan_en_d scan_in_d dec_d mode1_d mode0_d start_d pd_d rst_n_d clk_d\] bridge_in
 .model bridge_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n)
 "
@@ -144,22 +155,36 @@ foreach name $control_names {
 
 puts $deck "
 xcol col dec vcm vbn vb_pd vb_pu
-+ l_sample l_az l_rst_cd l_rst_u l_rst_cs l_dn l_inj0 l_inj1 l_inj2 l_inj3 l_inj4 l_inj5 l_inj6
-+ l_inj_c l_inj_p l_en_amp l_clk_cmp l_pd_a l_tc0 l_tc1 l_tc2 l_tc3 l_tc4 l_tc5 l_tc6
-+ l_tp0 l_tp1 l_tp2 l_tp3 l_tp4 l_tp5 l_tp6 vdda vddd 0 column
++ l_sample_n l_az_n l_rst_cd_n l_rst_u_n l_rst_cs_n l_dn l_inj0 l_inj1 l_inj2 l_inj3 l_inj4 l_inj5 l_inj6
++ l_inj_c l_inj_p l_en_amp_n l_clk_cmp l_pd_a l_tc0 l_tc1 l_tc2 l_tc3 l_tc4 l_tc5 l_tc6
++ l_tp0 l_tp1 l_tp2 l_tp3 l_tp4 l_tp5 l_tp6 vdda_amp vdda_cmp vdda_ls vdda_win vdda_dac vddd 0 column
 "
 
 # measurements
+set meters {}
+foreach branch $branches { lappend meters i(vm_$branch) }
 set t1 [expr {$first + $period}]
+set t2 [expr {$t1 + $period}]
 puts $deck ".control
 set num_threads=1
+optran 1 1 1 0 0 0
 save v(col) v(b_code_valid) v(b_code0) v(b_code1) v(b_code2) v(b_code3) v(b_code4) v(b_code5) v(b_code6) v(b_code7) v(b_code8) v(b_code9)
-+ i(vdda) i(vb_pd) i(vb_pu) i(vcm) i(vbn) v(vdda_s) v(vb_pd_s) v(vb_pu_s) v(vcm_s) v(vbn_s) v(xcol.in_dac) v(xcol.in_sig)
-tran 20n [us $stop] 0 20n
-let power = -v(vdda_s)*i(vdda) - v(vb_pd_s)*i(vb_pd) - v(vb_pu_s)*i(vb_pu) - v(vcm_s)*i(vcm) + v(vbn_s)*i(vbn)
-meas tran energy integ power from=[us $t1] to=[us [expr {$t1 + $period}]]
-let energy_pj = energy*1e12
-print energy_pj"
++ v(vdda) [join $meters] i(vb_pd) i(vb_pu) i(vcm) i(vbn) v(vb_pd_s) v(vb_pu_s) v(vcm_s) v(vbn_s)
+tran 20n [us $stop] 0 20n"
+foreach branch $branches {
+    puts $deck "let p_$branch = v(vdda)*i(vm_$branch)"
+    puts $deck "meas tran e_$branch integ p_$branch from=[us $t1] to=[us $t2]"
+}
+puts $deck "let p_bias = -v(vb_pd_s)*i(vb_pd) - v(vb_pu_s)*i(vb_pu) - v(vcm_s)*i(vcm) + v(vbn_s)*i(vbn)
+meas tran e_bias integ p_bias from=[us $t1] to=[us $t2]
+let energy_amp_pj = e_amp*1e12
+let energy_latch_pj = e_cmp*1e12
+let energy_shifters_pj = e_ls*1e12
+let energy_window_pj = e_win*1e12
+let energy_cells_pj = e_dac*1e12
+let energy_bias_pj = e_bias*1e12
+let energy_pj = energy_amp_pj + energy_latch_pj + energy_shifters_pj + energy_window_pj + energy_cells_pj + energy_bias_pj
+print energy_amp_pj energy_latch_pj energy_shifters_pj energy_window_pj energy_cells_pj energy_bias_pj energy_pj"
 for {set j 0} {$j < $count} {incr j} {
     set t0 [expr {$first + $j * $period}]
     puts $deck "meas tran col_reset$j find v(col) at=[us [expr {$t0 + 5.95}]]"
@@ -169,16 +194,31 @@ for {set j 0} {$j < $count} {incr j} {
         puts $deck "meas tran bit${j}_$bit find v(b_code$bit) at=[us [expr {$t0 + 29.0}]]"
     }
 }
-puts $deck ".endc\n.end"
+puts $deck "rusage traniter accept rejected
+.endc\n.end"
 close $deck
 
 # ngspice's exit code is not trusted alone: the figures must all be there
 set log [file join $folder column.log]
 cd $folder
+set started [clock milliseconds]
 if {[catch {exec ngspice -b column.sp > $log 2>@1} message]} {
     puts stderr "column: ngspice failed: $message"
 }
-set names {energy_pj}
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+# an operating point that needed the transient fallback leaves the column in an
+# undefined state, so the run fails
+set handle [open $log r]
+set text [read $handle]
+close $handle
+if {[regexp -line {Transient op started|operating point could not be simulated} $text line]} {
+    puts stderr "column: the operating point did not converge ($line)"
+    exit 1
+}
+
+set energy_names {energy_amp_pj energy_latch_pj energy_shifters_pj energy_window_pj energy_cells_pj energy_bias_pj energy_pj}
+set names $energy_names
 for {set j 0} {$j < $count} {incr j} {
     lappend names col_reset$j col_signal$j valid$j
     for {set bit 0} {$bit < 10} {incr bit} { lappend names bit${j}_$bit }
@@ -204,4 +244,13 @@ for {set j 0} {$j < $count} {incr j} {
     lappend pairs [list $drop $code]
 }
 puts [format "fit_error_lsb = %.4f" [fit::error_lsb $pairs]]
-puts [format "energy_pj = %.4f" [dict get $figures energy_pj]]
+foreach name $energy_names {
+    puts [format "%s = %.4f" $name [dict get $figures $name]]
+}
+foreach {label name} {{Transient iterations} newton_iterations {Accepted timepoints} accepted_points
+                      {Rejected timepoints} rejected_points} {
+    if {[regexp -line "^${label} = (\\d+)" $text -> value]} {
+        puts "$name = $value"
+    }
+}
+puts [format "run_seconds = %.1f" $seconds]

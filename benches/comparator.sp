@@ -9,9 +9,12 @@ comparator: trip point against the auto-zero balance, recovery from a large resi
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* tail bias line: 0.5 uA into a copy of the tail device, then the line impedance
+* tail bias line: 0.5 uA into a copy of the tail device, then the line impedance;
+* the diode node is decoupled as well, because without it the ff run stopped with
+* a timestep too small at vbn_ref on a strobe near the trip point
 ibn vdda vbn_ref 0.5u
 xmbn vbn_ref vbn_ref 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+xcbr vbn_ref 0 cap_cmim w=10u l=10u m=1
 rbn vbn_ref vbn 20k
 xcbn vbn 0 cap_cmim w=10u l=10u m=1
 
@@ -38,27 +41,32 @@ xcin in_sig 0 cap_cmim w=25.8u l=25.8u m=1
 * +100, +0.3, -0.3, +0.3, -0.3 LSB, then the same after -100 LSB, then both
 * again with the first fine step on the other side, each first fine decision
 * two cycles after the large residue
+* each step moves evenly through the inject window, from the rising clock edge
+* to the window length that the window bench reads at the corner's own
+* temperature (the corner is told by vdd); an even spread delivers the charge
+* later than the ci-cells do
+.param wlen={vdd < 1.7 ? 194n : vdd > 1.9 ? 158n : 172n}
 vdacd dacd_src 0 pwl(0 {vdd/2}
-+ 8.1u {vdd/2+steps*scale*0} 8.12u {vdd/2+steps*scale*100}
-+ 9.1u {vdd/2+steps*scale*100} 9.12u {vdd/2+steps*scale*0.3}
-+ 11.1u {vdd/2+steps*scale*0.3} 11.12u {vdd/2+steps*scale*-0.3}
-+ 12.1u {vdd/2+steps*scale*-0.3} 12.12u {vdd/2+steps*scale*0.3}
-+ 13.1u {vdd/2+steps*scale*0.3} 13.12u {vdd/2+steps*scale*-0.3}
-+ 14.1u {vdd/2+steps*scale*-0.3} 14.12u {vdd/2+steps*scale*-100}
-+ 15.1u {vdd/2+steps*scale*-100} 15.12u {vdd/2+steps*scale*0.3}
-+ 17.1u {vdd/2+steps*scale*0.3} 17.12u {vdd/2+steps*scale*-0.3}
-+ 18.1u {vdd/2+steps*scale*-0.3} 18.12u {vdd/2+steps*scale*0.3}
-+ 19.1u {vdd/2+steps*scale*0.3} 19.12u {vdd/2+steps*scale*-0.3}
-+ 20.1u {vdd/2+steps*scale*-0.3} 20.12u {vdd/2+steps*scale*100}
-+ 21.1u {vdd/2+steps*scale*100} 21.12u {vdd/2+steps*scale*-0.3}
-+ 23.1u {vdd/2+steps*scale*-0.3} 23.12u {vdd/2+steps*scale*0.3}
-+ 24.1u {vdd/2+steps*scale*0.3} 24.12u {vdd/2+steps*scale*-0.3}
-+ 25.1u {vdd/2+steps*scale*-0.3} 25.12u {vdd/2+steps*scale*0.3}
-+ 26.1u {vdd/2+steps*scale*0.3} 26.12u {vdd/2+steps*scale*-100}
-+ 27.1u {vdd/2+steps*scale*-100} 27.12u {vdd/2+steps*scale*-0.3}
-+ 29.1u {vdd/2+steps*scale*-0.3} 29.12u {vdd/2+steps*scale*0.3}
-+ 30.1u {vdd/2+steps*scale*0.3} 30.12u {vdd/2+steps*scale*-0.3}
-+ 31.1u {vdd/2+steps*scale*-0.3} 31.12u {vdd/2+steps*scale*0.3})
++ 8u {vdd/2+steps*scale*0} {8u+wlen} {vdd/2+steps*scale*100}
++ 9u {vdd/2+steps*scale*100} {9u+wlen} {vdd/2+steps*scale*0.3}
++ 11u {vdd/2+steps*scale*0.3} {11u+wlen} {vdd/2+steps*scale*-0.3}
++ 12u {vdd/2+steps*scale*-0.3} {12u+wlen} {vdd/2+steps*scale*0.3}
++ 13u {vdd/2+steps*scale*0.3} {13u+wlen} {vdd/2+steps*scale*-0.3}
++ 14u {vdd/2+steps*scale*-0.3} {14u+wlen} {vdd/2+steps*scale*-100}
++ 15u {vdd/2+steps*scale*-100} {15u+wlen} {vdd/2+steps*scale*0.3}
++ 17u {vdd/2+steps*scale*0.3} {17u+wlen} {vdd/2+steps*scale*-0.3}
++ 18u {vdd/2+steps*scale*-0.3} {18u+wlen} {vdd/2+steps*scale*0.3}
++ 19u {vdd/2+steps*scale*0.3} {19u+wlen} {vdd/2+steps*scale*-0.3}
++ 20u {vdd/2+steps*scale*-0.3} {20u+wlen} {vdd/2+steps*scale*100}
++ 21u {vdd/2+steps*scale*100} {21u+wlen} {vdd/2+steps*scale*-0.3}
++ 23u {vdd/2+steps*scale*-0.3} {23u+wlen} {vdd/2+steps*scale*0.3}
++ 24u {vdd/2+steps*scale*0.3} {24u+wlen} {vdd/2+steps*scale*-0.3}
++ 25u {vdd/2+steps*scale*-0.3} {25u+wlen} {vdd/2+steps*scale*0.3}
++ 26u {vdd/2+steps*scale*0.3} {26u+wlen} {vdd/2+steps*scale*-100}
++ 27u {vdd/2+steps*scale*-100} {27u+wlen} {vdd/2+steps*scale*-0.3}
++ 29u {vdd/2+steps*scale*-0.3} {29u+wlen} {vdd/2+steps*scale*0.3}
++ 30u {vdd/2+steps*scale*0.3} {30u+wlen} {vdd/2+steps*scale*-0.3}
++ 31u {vdd/2+steps*scale*-0.3} {31u+wlen} {vdd/2+steps*scale*0.3})
 rdacd dacd_src dac_drive 1k
 xcinj dac_drive in_dac cap_cmim w=11.5u l=11.5u m=1
 xcdac in_dac 0 cap_cmim w=28.2u l=28.2u m=1

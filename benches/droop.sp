@@ -11,7 +11,7 @@ vddd vddd 0 {vddd}
 vpd vb_pd_s 0 1.045
 rpd vb_pd_s vb_pd 10k
 xdpd vb_pd 0 cap_cmim w=20u l=20u
-vpu vb_pu_s 0 {vdd-1.2}
+vpu vb_pu_s 0 {vdd-1.22}
 rpu vb_pu_s vb_pu 10k
 xdpu vb_pu 0 cap_cmim w=20u l=20u
 vcm vcm_s 0 {vdd-0.25}
@@ -24,8 +24,12 @@ vcol col 0 0.9
 xcin col in_sig cap_cmim w=25.8u l=25.8u
 xsample in_sig vcm sample sample_b vdda 0 sample_tg
 xcmp in_sig in_dac dec az az_b en 0 vbn vdda vddd 0 comparator
-xdac in_dac xc xd xu inj_b_c inj_b_p inj0 inj1 inj2 inj3 inj4 inj5 inj6
-+ inj_b0 inj_b1 inj_b2 inj_b3 inj_b4 inj_b5 inj_b6 dn dn_b rst_cs rst_cs_b rst_cd_b rst_u
+xdac in_dac xc xd xu c_fire_b vdda p_fire_b vdda
++ vdda vdda vdda vdda vdda vdda vdda
++ d_dump_b0 d_dump_b1 d_dump_b2 d_dump_b3 d_dump_b4 d_dump_b5 d_dump_b6
++ u_fire0 u_fire1 u_fire2 u_fire3 u_fire4 u_fire5 u_fire6
++ 0 0 0 0 0 0 0
++ rst_cs rst_cs_b rst_cd_b rst_u
 + 0 0 0 0 0 0 vdda 0 0 0 0 0 0 vdda vb_pd vb_pu vdda 0 cidac
 
 * a second DAC and comparator with every node held by a source, whose currents are the leakage of each node
@@ -34,13 +38,19 @@ vh_c xc_h 0 {vdd-0.3}
 vh_d xd_h 0 {vdd-0.3}
 vh_u xu_h 0 0.3
 xcmp_h vcm in_dac_h dec_h az az_b en 0 vbn vdda vddd 0 comparator
-xdac_h in_dac_h xc_h xd_h xu_h vdda vdda 0 0 0 0 0 0 0
-+ vdda vdda vdda vdda vdda vdda vdda 0 vdda vdda 0 vdda 0
+xdac_h in_dac_h xc_h xd_h xu_h vdda vdda vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda
++ 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0
++ vdda 0 vdda 0
 + 0 0 0 0 0 0 vdda 0 0 0 0 0 0 vdda vb_pd vb_pu vdda 0 cidac
 
-* controls with 5 ns edges through 2 kOhm, as from a level shifter
-* resets and auto-zero until 5 us, xu lifted by two pull-up firings at 2 and 3 us;
-* the full-scale walk (gain 1) fires the pedestal at 8 us and eight coarse steps from 9 us
+* controls with 5 ns edges through 2 kOhm, as from a level shifter or an inject gate
+* resets and auto-zero until 5 us, xu lifted by two pull-up firings at 2 and 3 us while the fine
+* pull-downs dump; the full-scale walk (gain 1) fires the pedestal at 8 us and eight coarse steps
+* from 9 us, with the cs nodes reset between firings. Every other cell line stays idle (fire_b and
+* dump_b high, fire and dump low).
 vsample sample_s 0 pwl(0 {vdd} 5.5u {vdd} 5.505u 0)
 rsample sample_s sample 2k
 vsampleb sample_b_s 0 pwl(0 0 5.5u 0 5.505u {vdd})
@@ -54,47 +64,49 @@ vrcd rst_cd_b_s 0 pwl(0 0 4u 0 4.005u {vdd})
 rrcd rst_cd_b_s rst_cd_b 2k
 vru rst_u_s 0 pwl(0 {vdd} 1.5u {vdd} 1.505u 0)
 rru rst_u_s rst_u 2k
-vrcs rst_cs_s 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 2.5u 0 2.505u {vdd} 3u {vdd} 3.005u 0 3.5u 0 3.505u {vdd}
-+ 8u {vdd} 8.005u 0 17.5u 0 17.505u {vdd})
+vrcs rst_cs_s 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 2.5u 0 2.505u {vdd} 3u {vdd} 3.005u 0 3.5u 0
++ 3.505u {vdd} 8u {vdd} 8.005u 0 8.5u 0 8.505u {vdd} 9u {vdd} 9.005u 0 9.5u 0 9.505u {vdd} 10u {vdd}
++ 10.005u 0 10.5u 0 10.505u {vdd} 11u {vdd} 11.005u 0 11.5u 0 11.505u {vdd} 12u {vdd} 12.005u 0
++ 12.5u 0 12.505u {vdd} 13u {vdd} 13.005u 0 13.5u 0 13.505u {vdd} 14u {vdd} 14.005u 0 14.5u 0
++ 14.505u {vdd} 15u {vdd} 15.005u 0 15.5u 0 15.505u {vdd} 16u {vdd} 16.005u 0 16.5u 0 16.505u {vdd})
 rrcs rst_cs_s rst_cs 2k
-vrcsb rst_cs_b_s 0 pwl(0 0 2u 0 2.005u {vdd} 2.5u {vdd} 2.505u 0 3u 0 3.005u {vdd} 3.5u {vdd} 3.505u 0
-+ 8u 0 8.005u {vdd} 17.5u {vdd} 17.505u 0)
+vrcsb rst_cs_b_s 0 pwl(0 0 2u 0 2.005u {vdd} 2.5u {vdd} 2.505u 0 3u 0 3.005u {vdd} 3.5u {vdd}
++ 3.505u 0 8u 0 8.005u {vdd} 8.5u {vdd} 8.505u 0 9u 0 9.005u {vdd} 9.5u {vdd} 9.505u 0 10u 0
++ 10.005u {vdd} 10.5u {vdd} 10.505u 0 11u 0 11.005u {vdd} 11.5u {vdd} 11.505u 0 12u 0 12.005u {vdd}
++ 12.5u {vdd} 12.505u 0 13u 0 13.005u {vdd} 13.5u {vdd} 13.505u 0 14u 0 14.005u {vdd} 14.5u {vdd}
++ 14.505u 0 15u 0 15.005u {vdd} 15.5u {vdd} 15.505u 0 16u 0 16.005u {vdd} 16.5u {vdd} 16.505u 0)
 rrcsb rst_cs_b_s rst_cs_b 2k
-vdn dn_s 0 pwl(0 0 7.5u 0 7.505u {vdd} 17.5u {vdd} 17.505u 0)
-rdn dn_s dn 2k
-vdnb dn_b_s 0 pwl(0 {vdd} 7.5u {vdd} 7.505u 0 17.5u 0 17.505u {vdd})
-rdnb dn_b_s dn_b 2k
 vlift lift 0 pwl(0 0 2u 0 2.005u {vdd} 2.5u {vdd} 2.505u 0 3u 0 3.005u {vdd} 3.5u {vdd} 3.505u 0)
 vwalkp walkp 0 pwl(0 0 8u 0 8.005u {vdd} 8.5u {vdd} 8.505u 0)
 vwalkc walkc 0 pwl(0 0 9u 0 9.005u {vdd} 9.5u {vdd} 9.505u 0 10u 0 10.005u {vdd} 10.5u {vdd} 10.505u 0
 + 11u 0 11.005u {vdd} 11.5u {vdd} 11.505u 0 12u 0 12.005u {vdd} 12.5u {vdd} 12.505u 0
 + 13u 0 13.005u {vdd} 13.5u {vdd} 13.505u 0 14u 0 14.005u {vdd} 14.5u {vdd} 14.505u 0
 + 15u 0 15.005u {vdd} 15.5u {vdd} 15.505u 0 16u 0 16.005u {vdd} 16.5u {vdd} 16.505u 0)
-einjp inj_b_p_s vdda_s walkp 0 -1
-rinjp inj_b_p_s inj_b_p 2k
-einjc inj_b_c_s vdda_s walkc 0 -1
-rinjc inj_b_c_s inj_b_c 2k
-rinj0 lift inj0 2k
-einjb0 inj_b0_s vdda_s lift 0 -1
-rinjb0 inj_b0_s inj_b0 2k
-rinj1 lift inj1 2k
-einjb1 inj_b1_s vdda_s lift 0 -1
-rinjb1 inj_b1_s inj_b1 2k
-rinj2 lift inj2 2k
-einjb2 inj_b2_s vdda_s lift 0 -1
-rinjb2 inj_b2_s inj_b2 2k
-rinj3 lift inj3 2k
-einjb3 inj_b3_s vdda_s lift 0 -1
-rinjb3 inj_b3_s inj_b3 2k
-rinj4 lift inj4 2k
-einjb4 inj_b4_s vdda_s lift 0 -1
-rinjb4 inj_b4_s inj_b4 2k
-rinj5 lift inj5 2k
-einjb5 inj_b5_s vdda_s lift 0 -1
-rinjb5 inj_b5_s inj_b5 2k
-rinj6 lift inj6 2k
-einjb6 inj_b6_s vdda_s lift 0 -1
-rinjb6 inj_b6_s inj_b6 2k
+einjp p_fire_b_s vdda_s walkp 0 -1
+rinjp p_fire_b_s p_fire_b 2k
+einjc c_fire_b_s vdda_s walkc 0 -1
+rinjc c_fire_b_s c_fire_b 2k
+rfire0 lift u_fire0 2k
+edump0 d_dump_b0_s vdda_s lift 0 -1
+rdump0 d_dump_b0_s d_dump_b0 2k
+rfire1 lift u_fire1 2k
+edump1 d_dump_b1_s vdda_s lift 0 -1
+rdump1 d_dump_b1_s d_dump_b1 2k
+rfire2 lift u_fire2 2k
+edump2 d_dump_b2_s vdda_s lift 0 -1
+rdump2 d_dump_b2_s d_dump_b2 2k
+rfire3 lift u_fire3 2k
+edump3 d_dump_b3_s vdda_s lift 0 -1
+rdump3 d_dump_b3_s d_dump_b3 2k
+rfire4 lift u_fire4 2k
+edump4 d_dump_b4_s vdda_s lift 0 -1
+rdump4 d_dump_b4_s d_dump_b4 2k
+rfire5 lift u_fire5 2k
+edump5 d_dump_b5_s vdda_s lift 0 -1
+rdump5 d_dump_b5_s d_dump_b5 2k
+rfire6 lift u_fire6 2k
+edump6 d_dump_b6_s vdda_s lift 0 -1
+rdump6 d_dump_b6_s d_dump_b6 2k
 
 .control
 set num_threads=1

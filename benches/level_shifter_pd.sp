@@ -12,19 +12,17 @@ rlow 0 low_a 1k
 xdrv_high in_high high_a vdrv 0 sg13g2_buf_1
 xdrv_low in_low low_a vdrv 0 sg13g2_buf_1
 
-* switched rail behind an off hv header shared by the two shifters
+* switched rail behind an off hv header shared by the two shifters, clamped to vssa as in
+* the column; a rail held by leakage alone gave no operating point at ss 70 C and ff -20 C
 xheader rail vsupply vsupply vsupply sg13_hv_pmos w=1u l=2u ng=1 m=1
+* clamp 0.5/0.5 um, the column's
+xclamp rail vsupply 0 0 sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 xhigh in_high out_high out_b_high vddd rail 0 level_shifter
 xlow in_low out_low out_b_low vddd rail 0 level_shifter
 xload_high out_high 0 cap_cmim w=8.1u l=8.1u m=1
 xload_b_high out_b_high 0 cap_cmim w=8.1u l=8.1u m=1
 xload_low out_low 0 cap_cmim w=8.1u l=8.1u m=1
 xload_b_low out_b_low 0 cap_cmim w=8.1u l=8.1u m=1
-
-* a 10 fA/V shunt on every node lets the operating point converge below 70 C, where the
-* rail is held by fA of leakage and ngspice otherwise falls back to a transient start.
-* At the cold corners the shunt, not leakage, then sets the rail.
-.option rshunt=1e14
 
 .control
 set num_threads=1

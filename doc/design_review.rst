@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3, and a reading of the first cut that converts at tt added C1 to C8. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,29 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
      - major
      - The xu reset opens in cycle 1 and every pull-up cell fires twice in cycles 2 and 3, lifting xu before auto-zero opens.
      - Icarus bench (lift of 254 LSB), and the ``droop`` bench's full-scale hold, which prints the lowest xu.
+   * - C1
+     - The starved-inverter inject window is 264 ns at tt, 152 ns at ff and -20 C and 456 ns at ss and 70 C. The cell charge is still in its tail when it closes, the pull-up to pull-down ratio moves 2 to 3 % with it, and at ss and 70 C it ends 40 ns before the strobe against a preamplifier tau near 88 ns.
+     - major
+     - The window is a leaf cell (inject_window) timed from the tail reference on vbn: a copy of the bias diode discharges a MIM ramp, and a long inverter ends the window. Its output falls in about 20 ns, because a 2 ns close stopped the column transient (design notes). The cidac bench drives the cells through the same cell and inject gates.
+     - ``window`` bench, rows ``window_length`` (120 to 240 ns) and ``window_strobe`` (at least 3 taus from the window's end to the strobe) at tt, ss and ff, -20 and 70 C. ``comparator`` bench, row ``comparator_recovery`` with the column's timing at every corner. ``cidac`` bench at every corner.
+   * - C2
+     - Wire loads inside the ci-cells do not scale with the instance m, so the 16, 32 and 64 cells deliver 15.3, 30.4 and 60.6 unit charges, about -0.25 LSB of DNL at two transitions.
+     - major
+     - Each wire load is written as a multiple of the cell's weight parameter, and every cell is instantiated with m and weight equal. The LSB is taken from the unit cell.
+     - ``cidac`` bench, which prints the charge of every fine weight in units of the 1-unit cell.
+   * - C3
+     - A capacitor weight written as one cap_cmim with m takes the unit's mismatch sigma, 0.6 % for 64 units instead of 0.08 %.
+     - major
+     - cidac_array writes every weight as unit instances (2087 in all), as the layout will draw them.
+     - The netlist of cidac_array (one cap_cmim a unit); mismatch runs come with the corner rows.
+   * - C4
+     - 116 pJ a conversion against 80 pJ: the window chain about 31 pJ, the dn lines 18 pJ because the select devices were copied in every unit, and the rest spread over the tail, resets, inject lines, cascode gates and shifters.
+     - critical
+     - The select devices left the cells. Each weight has an inject gate that decodes inj, win and dn into one fire and one dump line, so dn drives nine gates, and the window is the reference-timed cell of C1.
+     - ``column`` bench, row ``energy`` at tt, which prints the split by supply strap (preamplifier, latch, level shifters, window, ci-cells) and the bias lines.
+   * - C8
+     - The powerdown bench read 30 nA at tt from an operating point that had fallen back to a transient, and vb_pd drew about 1.1 nA in power-down at ff that the row did not count.
+     - major
+     - Every simulation runs with the transient fallback turned off (``optran 1 1 1 0 0 0``), so such an operating point is an error. The powerdown bench starts from defined node levels and counts the current that each bias line sources into the column.
+     - ``powerdown`` bench, row ``powerdown`` at ff, 70 C, with the current of each strap and bias line printed.
+

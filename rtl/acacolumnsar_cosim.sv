@@ -2,22 +2,22 @@
 
 // Sequencer as seen by ngspice d_cosim through Icarus (ivlng).
 //
-// | din  | signal  |   | control | signal  |   | status | signal     |
-// |------|---------|---|---------|---------|---|--------|------------|
-// | 0    | clk     |   | 0       | sample  |   | 9:0    | code       |
-// | 1    | rst_n   |   | 1       | az      |   | 10     | code_valid |
-// | 2    | pd      |   | 2       | rst_cd  |   | 11     | busy       |
-// | 3    | start   |   | 3       | rst_u   |   | 12     | trim_flag  |
-// | 5:4  | mode    |   | 4       | rst_cs  |   | 13     | scan_out   |
-// | 6    | dec     |   | 5       | dn      |   | 14     | row_rst    |
-// | 7    | scan_in |   | 12:6    | inj_f   |   | 15     | row_tx     |
-// | 8    | scan_en |   | 13      | inj_c   |   |        |            |
-// |      |         |   | 14      | inj_p   |   |        |            |
-// |      |         |   | 15      | en_amp  |   |        |            |
-// |      |         |   | 16      | clk_cmp |   |        |            |
-// |      |         |   | 17      | pd_a    |   |        |            |
-// |      |         |   | 24:18   | trim_c  |   |        |            |
-// |      |         |   | 31:25   | trim_p  |   |        |            |
+// | din  | signal  |   | control | signal   |   | status | signal     |
+// |------|---------|---|---------|----------|---|--------|------------|
+// | 0    | clk     |   | 0       | sample_n |   | 9:0    | code       |
+// | 1    | rst_n   |   | 1       | az_n     |   | 10     | code_valid |
+// | 2    | pd      |   | 2       | rst_cd_n |   | 11     | busy       |
+// | 3    | start   |   | 3       | rst_u_n  |   | 12     | trim_flag  |
+// | 5:4  | mode    |   | 4       | rst_cs_n |   | 13     | scan_out   |
+// | 6    | dec     |   | 5       | dn       |   | 14     | row_rst    |
+// | 7    | scan_in |   | 12:6    | inj_f    |   | 15     | row_tx     |
+// | 8    | scan_en |   | 13      | inj_c    |   |        |            |
+// |      |         |   | 14      | inj_p    |   |        |            |
+// |      |         |   | 15      | en_amp_n |   |        |            |
+// |      |         |   | 16      | clk_cmp  |   |        |            |
+// |      |         |   | 17      | pd_a     |   |        |            |
+// |      |         |   | 24:18   | trim_c   |   |        |            |
+// |      |         |   | 31:25   | trim_p   |   |        |            |
 //
 // The A-element takes the ports in this order and each port from its most
 // significant bit down: [din8 .. din0] [control31 .. control0 status15 .. status0].
@@ -44,16 +44,16 @@ module acacolumnsar_cosim #(
     .dec        (din[6]),
     .scan_in    (din[7]),
     .scan_en    (din[8]),
-    .sample     (control[0]),
-    .az         (control[1]),
-    .rst_cd     (control[2]),
-    .rst_u      (control[3]),
-    .rst_cs     (control[4]),
+    .sample_n   (control[0]),
+    .az_n       (control[1]),
+    .rst_cd_n   (control[2]),
+    .rst_u_n    (control[3]),
+    .rst_cs_n   (control[4]),
     .dn         (control[5]),
     .inj_f      (control[12:6]),
     .inj_c      (control[13]),
     .inj_p      (control[14]),
-    .en_amp     (control[15]),
+    .en_amp_n   (control[15]),
     .clk_cmp    (control[16]),
     .pd_a       (control[17]),
     .trim_c     (control[24:18]),

@@ -19,16 +19,16 @@ module acacolumnsar_seq #(
   output logic       scan_out,
   output logic       row_rst,
   output logic       row_tx,
-  output logic       sample,
-  output logic       az,
-  output logic       rst_cd,
-  output logic       rst_u,
-  output logic       rst_cs,
+  output logic       sample_n,
+  output logic       az_n,
+  output logic       rst_cd_n,
+  output logic       rst_u_n,
+  output logic       rst_cs_n,
   output logic       dn,
   output logic [6:0] inj_f,
   output logic       inj_c,
   output logic       inj_p,
-  output logic       en_amp,
+  output logic       en_amp_n,
   output logic       clk_cmp,
   output logic       pd_a,
   output logic [6:0] trim_c,
@@ -46,6 +46,7 @@ module acacolumnsar_seq #(
   typedef enum logic [1:0] {DN_LOW, DN_HIGH, DN_COARSE, DN_FINE} dn_source_t;
 
   logic              awake;
+  logic              live;
   logic              accept;
 
   phase_t            phase, next_phase;
@@ -85,8 +86,6 @@ module acacolumnsar_seq #(
   logic              rst_u_cut;
   logic              row_tx_reg;
   logic              dn_select;
-
-  assign awake = rst_n & ~pd;
 
   // sequence state
   // A start is taken when idle or in cycle 39, so conversions can follow each
@@ -318,31 +317,41 @@ module acacolumnsar_seq #(
     endcase
   end
 
-  assign row_rst    = awake & row_rst_reg;
-  assign row_tx     = awake & row_tx_reg;
-  assign sample     = awake & sample_reg;
-  assign az         = awake & (az_reg | az_tail);
-  assign rst_cd     = awake & rst_cd_reg;
+  // A reset holds the column in its wake-up state (resets and auto-zero closed,
+  // preamplifier on) straight from rst_n, so no output waits for a clock edge.
+  // Only pd powers down.
+  assign awake      = ~pd;
+  assign live       = awake & rst_n;
+
+  assign row_rst    = live & row_rst_reg;
+  assign row_tx     = live & row_tx_reg;
+  // The switch and amplifier enables are active low. An output at 0, as every
+  // output is before the logic supply or the simulator's logic has settled,
+  // then closes the resets instead of leaving the analog nodes floating. In
+  // power-down the supply header makes them irrelevant, and they sit at 0.
+  assign sample_n   = live & ~sample_reg;
+  assign az_n       = live & ~(az_reg | az_tail);
+  assign rst_cd_n   = live & ~rst_cd_reg;
 
   // rst_u opens at the falling edge of cycle 1, half a cycle before the xu
   // lift fires, so no lift charge is lost into a reset switch still closing
-  assign rst_u      = awake & rst_u_reg & ~rst_u_cut;
-  assign rst_cs     = awake & ~(clk & hold_cs_window);
-  assign en_amp     = awake & en_amp_reg;
-  assign clk_cmp    = awake & ~clk & strobe_reg;
-  assign inj_f      = {7{awake & clk}} & inj_f_window;
-  assign inj_c      = awake & clk & inj_c_window;
-  assign inj_p      = awake & clk & inj_p_window;
-  assign dn         = awake & dn_select;
+  assign rst_u_n    = live & ~(rst_u_reg & ~rst_u_cut);
+  assign rst_cs_n   = live & clk & hold_cs_window;
+  assign en_amp_n   = live & ~en_amp_reg;
+  assign clk_cmp    = live & ~clk & strobe_reg;
+  assign inj_f      = {7{live & clk}} & inj_f_window;
+  assign inj_c      = live & clk & inj_c_window;
+  assign inj_p      = live & clk & inj_p_window;
+  assign dn         = live & dn_select;
   assign pd_a       = ~awake;
 
-  assign code       = {10{awake}} & code_reg;
-  assign code_valid = awake & valid_reg;
-  assign busy       = awake & busy_reg;
-  assign trim_c     = {7{awake}} & trim_c_reg;
-  assign trim_p     = {7{awake}} & trim_p_reg;
-  assign trim_flag  = awake & ((trim_c_reg == 7'd0) | (trim_c_reg == 7'd127) |
-                               (trim_p_reg == 7'd0) | (trim_p_reg == 7'd127));
+  assign code       = {10{live}} & code_reg;
+  assign code_valid = live & valid_reg;
+  assign busy       = live & busy_reg;
+  assign trim_c     = {7{awake}} & (rst_n ? trim_c_reg : TRIM_C_INIT);
+  assign trim_p     = {7{awake}} & (rst_n ? trim_p_reg : TRIM_P_INIT);
+  assign trim_flag  = awake & ((trim_c == 7'd0) | (trim_c == 7'd127) |
+                               (trim_p == 7'd0) | (trim_p == 7'd127));
 
   // scan chain is not built yet
   assign scan_out   = 1'b0;

@@ -28,7 +28,7 @@ if {[catch {exec timeout 300 ngspice -b tests/cosim/seq_cosim.sp < /dev/null > $
 }
 puts "cosimulation took [expr {([clock milliseconds] - $started) / 1000.0}] s"
 
-set names {pd_a_in_reset busy_in_reset trim_c6_bit trim_c2_bit trim_c0_bit trim_p6_bit
+set names {alive_in_reset busy_in_reset trim_c6_bit trim_c2_bit trim_c0_bit trim_p6_bit
            trim_p0_bit trim_flag_bit busy_rise busy_fall valid_rise valid_rise_second
            first_code second_code dn_delay_rise dn_delay_fall first_strobe
            pedestal_rise pedestal_fall}
@@ -38,9 +38,9 @@ if {[catch {spicelog::read_log $log $names} figures]} {
 }
 harness::pass figures
 
-# A d_cosim that cannot load its image leaves every output low, so a high
-# pd_a in reset is the proof that the logic ran.
-harness::expect_near pd_a_in_reset [dict get $figures pd_a_in_reset] 1.2 0.01
+# A d_cosim that cannot load its image leaves every output low, so the high
+# bit 0 of the preset coarse trim (69) in reset is the proof that the logic ran.
+harness::expect_near alive_in_reset [dict get $figures alive_in_reset] 1.2 0.01
 harness::expect_near busy_in_reset [dict get $figures busy_in_reset] 0.0 0.01
 
 # trims preset to 69 and 1
@@ -73,7 +73,7 @@ harness::expect_near dn_delay_fall [dict get $figures dn_delay_fall] 3.5e-9 1.5e
 
 # With its image missing, d_cosim either hangs ngspice or lets it run with
 # every output low and exit 0. Both must be caught, the first by the time
-# limit and the second by pd_a staying low in reset.
+# limit and the second by the preset trim bit staying low in reset.
 set deck [open tests/cosim/seq_cosim.sp r]
 set text [read $deck]
 close $deck
@@ -89,11 +89,11 @@ if {$exit_code == 124} {
     harness::pass no_image_detected
 } elseif {$exit_code != 0} {
     harness::fail no_image_detected "ngspice exit status $exit_code: $output"
-} elseif {[catch {spicelog::read_log $broken_log {pd_a_in_reset}} figures]} {
+} elseif {[catch {spicelog::read_log $broken_log {alive_in_reset}} figures]} {
     harness::fail no_image_detected $figures
 } else {
     puts "no image: ngspice ran with the outputs held low"
-    harness::expect_near no_image_detected [dict get $figures pd_a_in_reset] 0.0 0.01
+    harness::expect_near no_image_detected [dict get $figures alive_in_reset] 0.0 0.01
 }
 
 harness::finish

@@ -41,7 +41,7 @@ set num_threads=1
 tran 5n 105u
 
 * reset and power-down state
-meas tran pd_a_in_reset find v(pd_a) at=1.5u
+meas tran alive_in_reset find v(trim_c0) at=1.5u
 meas tran busy_in_reset find v(busy) at=1.5u
 
 * preloaded trims

@@ -21,9 +21,17 @@ module acacolumnsar_seq_tb;
   // outputs
   logic [9:0] code;
   logic       code_valid, busy, trim_flag, scan_out, row_rst, row_tx;
-  logic       sample, az, rst_cd, rst_u, rst_cs, dn;
+  logic       sample_n, az_n, rst_cd_n, rst_u_n, rst_cs_n, en_amp_n, dn;
   logic [6:0] inj_f;
-  logic       inj_c, inj_p, en_amp, clk_cmp, pd_a;
+  logic       inj_c, inj_p, clk_cmp, pd_a;
+
+  // active-low enables read as the switch states that they command
+  wire        sample = ~sample_n & ~pd_a;
+  wire        az     = ~az_n & ~pd_a;
+  wire        rst_cd = ~rst_cd_n & ~pd_a;
+  wire        rst_u  = ~rst_u_n & ~pd_a;
+  wire        rst_cs = ~rst_cs_n & ~pd_a;
+  wire        en_amp = ~en_amp_n & ~pd_a;
   logic [6:0] trim_c, trim_p;
 
   acacolumnsar_seq dut (.*);
@@ -35,14 +43,14 @@ module acacolumnsar_seq_tb;
   acacolumnsar_seq #(.TRIM_C_INIT(7'd0), .TRIM_P_INIT(7'd40)) dut_low (
     .clk, .rst_n, .pd, .start(1'b0), .mode, .dec, .scan_in, .scan_en,
     .code(), .code_valid(), .busy(), .trim_flag(low_flag), .scan_out(), .row_rst(), .row_tx(),
-    .sample(), .az(), .rst_cd(), .rst_u(), .rst_cs(), .dn(), .inj_f(), .inj_c(), .inj_p(),
-    .en_amp(), .clk_cmp(), .pd_a(), .trim_c(low_trim_c), .trim_p(low_trim_p));
+    .sample_n(), .az_n(), .rst_cd_n(), .rst_u_n(), .rst_cs_n(), .dn(), .inj_f(), .inj_c(),
+    .inj_p(), .en_amp_n(), .clk_cmp(), .pd_a(), .trim_c(low_trim_c), .trim_p(low_trim_p));
 
   acacolumnsar_seq #(.TRIM_C_INIT(7'd90), .TRIM_P_INIT(7'd127)) dut_high (
     .clk, .rst_n, .pd, .start(1'b0), .mode, .dec, .scan_in, .scan_en,
     .code(), .code_valid(), .busy(), .trim_flag(high_flag), .scan_out(), .row_rst(), .row_tx(),
-    .sample(), .az(), .rst_cd(), .rst_u(), .rst_cs(), .dn(), .inj_f(), .inj_c(), .inj_p(),
-    .en_amp(), .clk_cmp(), .pd_a(), .trim_c(high_trim_c), .trim_p(high_trim_p));
+    .sample_n(), .az_n(), .rst_cd_n(), .rst_u_n(), .rst_cs_n(), .dn(), .inj_f(), .inj_c(),
+    .inj_p(), .en_amp_n(), .clk_cmp(), .pd_a(), .trim_c(high_trim_c), .trim_p(high_trim_p));
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -274,6 +282,24 @@ module acacolumnsar_seq_tb;
     expect_bit("code_valid", code_valid, n >= CODE_CYCLE ? 1'b1 : 1'b0, n, high_half);
   endtask
 
+  task automatic check_reset(input bit high_half);
+    check_static(-1, high_half);
+    expect_bit("busy", busy, 1'b0, -1, high_half);
+    expect_bit("en_amp", en_amp, 1'b1, -1, high_half);
+    expect_bit("sample", sample, 1'b1, -1, high_half);
+    expect_bit("az", az, 1'b1, -1, high_half);
+    expect_bit("rst_cd", rst_cd, 1'b1, -1, high_half);
+    expect_bit("rst_u", rst_u, 1'b1, -1, high_half);
+    expect_bit("rst_cs", rst_cs, 1'b1, -1, high_half);
+    expect_bit("clk_cmp", clk_cmp, 1'b0, -1, high_half);
+    expect_bit("dn", dn, 1'b0, -1, high_half);
+    expect_bit("row_rst", row_rst, 1'b0, -1, high_half);
+    expect_bit("row_tx", row_tx, 1'b0, -1, high_half);
+    if ({inj_f, inj_c, inj_p} !== '0)
+      error("injection in reset");
+    expect_bit("code_valid", code_valid, 1'b0, -1, high_half);
+  endtask
+
   task automatic check_pd(input bit high_half);
     if (every_output !== 48'd1 << 14)
       error($sformatf("outputs in power-down are %b, only pd_a may be high", every_output));
@@ -284,7 +310,8 @@ module acacolumnsar_seq_tb;
     n = int'($floor(($realtime - run_start_time) / PERIOD));
     case (expect_state)
       EXPECT_IDLE: check_idle(high_half);
-      EXPECT_PD, EXPECT_RESET: check_pd(high_half);
+      EXPECT_PD: check_pd(high_half);
+      EXPECT_RESET: check_reset(high_half);
       EXPECT_RUN: begin
         if (n < 0)
           check_wake(n, high_half);
@@ -588,7 +615,7 @@ module acacolumnsar_seq_tb;
     expect_state = EXPECT_RESET;
     idle_valid = 1'b0;
     #1;
-    check_pd(1'b1);
+    check_reset(1'b1);
     repeat (3) @(posedge clk);
     #(PERIOD * 0.3);
     rst_n = 1'b1;

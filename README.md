@@ -18,7 +18,8 @@ acacolumnsar is one column of a 10-bit column-parallel charge-injection SAR ADC 
               + trim bank  + trim banks
                            fine PD x7
 
- sequencer (vddd) --> kit standard cells --> level shifters (vddd to vdda, behind the pd header) --> switches and ci-cells
+ sequencer (vddd) --> kit standard cells --> level shifters (vddd to vdda, behind pd headers) --> switches
+                                                    inject window (from vbn) + inject gates (dn decoded) --> ci-cells
 ```
 
 ## Results
@@ -89,10 +90,10 @@ Both commands build the netlists from the schematics and compile the RTL first. 
 | port | dir | domain | function |
 |---|---|---|---|
 | col | in | analog | pixel column line |
-| vcm, vbn, vb_pd, vb_pu | in | analog | auto-zero level, preamplifier tail gate, pull-down and pull-up ci-cell bias |
-| vdda, vssa, vddd, vssd | supply | | analog 1.65 to 1.95 V, logic 1.08 to 1.32 V |
+| vcm, vbn, vb_pd, vb_pu | in | analog | auto-zero level, preamplifier tail gate and inject window reference, pull-down and pull-up ci-cell bias |
+| vdda, vssa, vddd, vssd | supply | | analog 1.65 to 1.95 V, logic 1.08 to 1.32 V; vdda reaches the column as five straps (preamplifier, latch, level shifters, inject window, ci-cells), one net on the chip |
 | clk | in | vddd | 1 MHz |
-| rst_n, pd | in | vddd | reset, power-down |
+| rst_n, pd | in | vddd | reset, which holds the column in its wake-up state (resets and auto-zero closed, preamplifier on); power-down |
 | mode[1:0] | in | vddd | 0 converts; calibrate and scan are not built yet |
 | start | in | vddd | begins a conversion |
 | code[9:0], code_valid | out | vddd | result, valid from cycle 28 until the next start |
@@ -112,14 +113,14 @@ Both commands build the netlists from the schematics and compile the RTL first. 
 | 28 | code = 112 k + f, code_valid |
 | 29 to 39 | preamplifier off, code held |
 
-Inside a cycle, injections happen at the start of the clock-high half, inside a window of about 260 ns that the column derives from the cs reset, and the latch strobes at the falling edge, so every decision has about 240 ns of settling after the last charge has moved. The direction line dn follows the latch output combinationally, because a registered dn would change on the same edge as the injection. The first conversion after reset or power-down is preceded by 25 wake-up cycles with resets and auto-zero closed.
+Inside a cycle, injections happen at the start of the clock-high half, inside a window of about 180 ns that the inject_window cell times from the tail reference on vbn, and the latch strobes at the falling edge, so every decision has about 300 ns of settling after the last charge has moved. The switch and amplifier enables leave the sequencer active low (sample_n, az_n, rst_cd_n, rst_u_n, rst_cs_n, en_amp_n), so a logic output at 0 closes the resets. The direction line dn follows the latch output combinationally, because a registered dn would change on the same edge as the injection. The first conversion after reset or power-down is preceded by 25 wake-up cycles with resets and auto-zero closed.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| cells/ | the eight xschem leaf cells, each device with the reason for its size |
-| spice/ | the c-ciDAC, the comparator and the column as hand-written SPICE above the leaf cells |
+| cells/ | the nine xschem leaf cells, each device with the reason for its size |
+| spice/ | the c-ciDAC, the inject gate, the comparator and the column as hand-written SPICE above the leaf cells |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and the Tcl command benches |
 | scripts/ | measurement code (ngspice log reader, least-squares fit) |

@@ -37,7 +37,35 @@ With reltol = 1e-4 a node at 1.5 V is resolved to about 150 uV, which is 0.3 % o
 ### Injection ran into the strobe
 The first column run fired every cell for the whole clock-high half, so the charge transfer was still in its logarithmic tail when the latch strobed at the falling edge. Twelve percent of a coarse step arrived in the last 250 ns, the preamplifier was still recovering from the clipped state at the strobe, and a coarse decision came out wrong 15 LSB from the input (column run at tt). The 1 MHz clock offers no earlier edge, so the column now makes its own inject window. rst_cs_b rises exactly when an injection starts, a starved inverter on a MIM delays it, and a nand passes each inject line only until the delayed copy arrives. The window is 264 ns at tt, which leaves the preamplifier about 240 ns after the last charge has moved. The cells' charge is smaller for the shorter transfer, so vb_pd rose from 0.90 V to 0.98 V.
 
+### Wire loads that ignored the weight
+The wire loads inside the ci-cells were fixed capacitors, which an m on the instance does not multiply, so the 16, 32 and 64 cells delivered 15.3, 30.4 and 60.6 unit charges at tt. Each load is now written as a multiple of the cell's weight parameter, and every cell is instantiated with m and weight equal. The cidac bench now reads 15.98, 31.91 and 63.64 pull-down units at tt (with a fixed 265 ns pulse), and it takes the LSB from the unit cell. The remaining shortfall of the 32 and 64 cells comes from vb_pd sagging on its 10 kOhm line while a large cell's cascode gates charge: a 1 kOhm line gave 31.99 and 63.95.
+
+### Unit capacitors on a floating node leaked in the solver
+With all 2087 capacitors of the array written as unit instances, the 55 mOhm series resistors inside the kit's cap_cmim made the solver's rounding act as a leak on the floating nodes. A floating in_dac drifted 605 uV in 7 us against 2 uV with grouped capacitors, and a pull-down unit read 0.79 mV in the cidac bench at tt. The cs capacitors of every weight stay unit instances, where matching matters, and the series, node and dummy capacitors are groups with m. That is 332 instances with the same port capacitances. Over 40 seeds a 64-unit weight reads 0.071 % and a single m=64 instance 0.71 %.
+
+### The droop walk never reset cs
+The droop bench fired the coarse cell repeatedly without resetting its cs, so its full-scale walk was the pedestal plus one coarse step. It now resets cs between firings and reaches full scale, and the droop at ff, 70 C rose from 178 uV to 236 uV (limit 488 uV).
+
+### The shorter window moved the coarse and pull-up ratios
+With the reference-timed window (about 180 ns at tt) in place of a 265 ns pulse, the coarse step spread over eight firings rose to 0.29 % at tt and 0.61 % at ff, and the fine pull-up 32 fell 3.6 % short of the pull-down 32 at tt with vb_pu at vdda - 1.2 V. The typical vb_pu is now vdda - 1.22 V, which gives -0.16 % at tt (cidac bench). The coarse spread waits for the bias lines of the model's calibration and stays in signoff/pending.
+
+## Inject window
+
+### A starved inverter followed the corners by a factor of three
+The first cut's window was a starved inverter charging an 11 um MIM, 264 ns at tt, 152 ns at ff and -20 C and 456 ns at ss and 70 C, and its slow ramp through the next inverter cost about 1.5 pJ a window. The window is now timed from the tail reference on vbn. A ramp capacitor is precharged to vdda in the reset half and discharged by a 0.72/2 um copy of the 2/2 um bias diode, so its current does not follow the process corner, and the window ends when the ramp crosses the threshold of a long (0.3/4 um) inverter, which draws little crowbar current on the slow ramp. A stand-alone deck of the cell with 66 fF on win gave 145 to 218 ns over tt, ss and ff, -20, 27 and 70 C and vdda 1.65 and 1.95 V, 181 ns at tt.
+
+### A window that closed in 2 ns stopped the column transient
+Two windows with a 1.5 to 2 ns falling edge on win (one with a latch on nA nodes, one fully static) stopped the column run with "timestep too small" at the close of a window, at the first one with trtol 7 and within the first twelve cycles with trtol 1 (tt, 27 C). The first cut's slow window had passed the same points, and so did the static window once its output pull-down was made weak (0.3/3 um), so that win falls in about 20 ns. A slow close also turns the 400 or so cascode gates of a firing off gently. The cell current is deep in its logarithmic tail at that point, so the slower edge moves the charge by little, and the cidac bench takes every figure with the same window.
+
+## Column supply
+
+### Headered rails without enough decoupling
+The column's vdda is split into five straps (preamplifier, latch, level shifters, window, ci-cells), each with its own power-down header, so that the column bench can read each branch's energy. The first split gave the window rail a 2/0.5 um header and no decoupling, and the ci-cell rail a 10/0.5 um header and 0.29 pF. A window closing on the xu lift pulls 127 pull-up cascode gates, about 0.8 pF, from vb_pu to the ci-cell rail within a few nanoseconds, and the window's own output stage charges about 66 fF. The window rail now has a 4/0.5 um header and 0.15 pF, and the ci-cell rail a 20/0.5 um header and 1 pF. With these rails alone the column run still stopped at a window's close (tt, 27 C), which the slow close of the window cured (see Inject window).
+
 ## Sequencer
+
+### Every control at 0 left the column floating at the operating point
+The column's operating point failed gmin and source stepping at every corner, and ngspice fell back to a transient start. d_cosim and its output bridges hold every logic output at 0 while the operating point is solved, and the first cut read 0 as open on every reset, so xc, xd, xu, in_dac, in_sig and the cs nodes were set only by leakage. The reset also powered the column down, which left the same nodes floating once the logic ran. The switch and amplifier enables (sample_n, az_n, rst_cd_n, rst_u_n, rst_cs_n, en_amp_n) are now active low, and their level shifters take the outputs swapped, so an output at 0 closes every reset and turns the preamplifier on. A reset now holds the column in its wake-up state and only pd powers it down. The same 0 state is what the column sees before the logic supply is up. The operating point of the column bench then converges by dynamic gmin stepping (tt, 27 C, the transient fallback turned off with `optran 1 1 1 0 0 0`).
 
 ### A clock through an unknown band is counted twice
 The whole-column run first placed the conversion one or two cycles off and skipped coarse strobes. The adc_bridge that feeds the clock into d_cosim had separate low and high thresholds, so every slow edge passed through an unknown state, and Icarus takes both 0 to x and x to 1 as rising edges. A small test deck with 50 ns clock edges showed code_valid at 30.5 us instead of 57.5 us. Every bridge into the sequencer now has one threshold at half of vddd, and the same deck then gives the expected times.
@@ -63,3 +91,6 @@ A 1 um PMOS with a 0.5 um NMOS injected +0.35 to +1.0 mV onto in_sig. A 0.5 um P
 
 ### Power-down checks and tolerances
 Off-header shifters in the main level_shifter deck made the operating point fail at ss, and ngspice silently fell back to a transient start, which showed a false 36 pA. The power-down check moved to its own deck (level_shifter_pd). In the sample_tg deck, reltol = 1e-6 and abstol = 1e-16 made the ss operating point fail in the same way, and the default tolerances give the same figures to four digits at tt and ff.
+
+### Operating points of the power-down decks
+The level_shifter_pd deck had no clamp on its switched rail, so only leakage held the rail, and its operating point failed at ss, 70 C and at ff, -20 C once the transient fallback was turned off. The deck now has the column's clamp. In the powerdown bench the preamplifier outputs, in_dac and the latch reset node sit behind diode loads that carry only leakage, and the dead ci-cell nodes at ss and -20 C have almost no conductance. The bench starts those nodes near vdda and puts a 0.1 pS shunt on every node. The shunt current, about 40 pA at tt, is drawn from the sources and counted, so the row can only read high. The 30 nA that the first cut read at tt came from a transient start that left in_dac at 0.58 V, after which the preamplifier's diode load charged the DAC through the auto-zero switch for the whole 20 us.
