@@ -24,7 +24,7 @@ set vddd [need SIGNOFF_VDDD]
 set trim_coarse 64
 set trim_pedestal 64
 set vb_pd 1.045
-set vb_pu [expr {$vdd - 1.22}]
+set vb_pu [expr {$vdd - 1.2}]
 set vcm [expr {$vdd - 0.25}]
 puts [format "trim_coarse = %d" $trim_coarse]
 puts [format "trim_pedestal = %d" $trim_pedestal]

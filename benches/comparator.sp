@@ -42,10 +42,10 @@ xcin in_sig 0 cap_cmim w=25.8u l=25.8u m=1
 * again with the first fine step on the other side, each first fine decision
 * two cycles after the large residue
 * each step moves evenly through the inject window, from the rising clock edge
-* to the window length that the window bench reads at the corner's own
-* temperature (the corner is told by vdd); an even spread delivers the charge
+* over the window length that the window bench reads at the corner's own
+* temperature, and vdd tells the corner; an even spread delivers the charge
 * later than the ci-cells do
-.param wlen={vdd < 1.7 ? 194n : vdd > 1.9 ? 158n : 172n}
+.param wlen={vdd < 1.7 ? 180n : vdd > 1.9 ? 199n : 188n}
 vdacd dacd_src 0 pwl(0 {vdd/2}
 + 8u {vdd/2+steps*scale*0} {8u+wlen} {vdd/2+steps*scale*100}
 + 9u {vdd/2+steps*scale*100} {9u+wlen} {vdd/2+steps*scale*0.3}

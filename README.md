@@ -24,52 +24,66 @@ acacolumnsar is one column of a 10-bit column-parallel charge-injection SAR ADC 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads; nothing is extracted yet, and the model does not exist yet. The limits are the specification's, or the project's own where the row says so. Each figure names the command that made it.
+Every figure below comes from the schematic with estimated wire loads. Nothing is extracted yet and the model does not exist yet. The limits are the specification's, or the project's own where the row says so. Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository, as `.ci/run` runs it, on 2026-12-20 (schematic). Everything that it did not meet is listed in `signoff/pending` with its reason.
 
-The column converts four column-line drops at tt, 1.8 V, 27 C with trims at mid code and fixed bias lines:
+The column converts four column-line drops at tt, 1.8 V, 27 C with trims at mid code and the fixed typical bias lines (vb_pd 1.045 V, vb_pu vdda - 1.2 V), after 20 us in power-down and the 25 wake-up cycles:
 
 | drop at the sampling instants | code |
 |---|---|
-| 0.0 mV | 1 |
-| 163.1 mV | 325 |
-| 326.9 mV | 649 |
-| 489.4 mV (98 % of full scale) | 972 |
+| 0.0 mV | 2 |
+| 163.1 mV | 314 |
+| 326.9 mV | 631 |
+| 489.4 mV (98 % of full scale) | 943 |
 
-The largest distance of a code from their least-squares line is 0.47 LSB, and one code is 0.503 mV of column drop. Run: `signoff sim signoff/acacolumnsar.toml column --corner tt --at temp=27`, schematic.
+The largest distance of a code from their least-squares line is 1.25 LSB. These codes, fit_typical and the energy come from the column bench at tt, 27 C with vb_pu at vdda - 1.2 V, run on 2026-12-20 as `make column` runs it (`signoff sim signoff/acacolumnsar.toml column --corner tt --at temp=27`, with one line added to write the timepoints). The clean-clone run used vb_pu at vdda - 1.22 V in the column too, read 2.35 LSB and 73.3 pJ there, and the column bench now keeps vdda - 1.2 V (see fixed-bias in `signoff/pending`).
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| fit_typical | within 2 LSB | 0.47 LSB | tt, 27 C | met |
-| fit_corners | within 4 LSB | 2.65 LSB at tt, 70 C; 1.01 LSB at ss, 70 C; no figure at ff or at -20 C (see below) | every corner, -20 and 70 C | not met, pending |
-| droop | 488 uV | 178 uV (reset hold 9 uV, full-scale hold 178 uV) | ff, 70 C | met |
+| fit_typical | within 2 LSB | 1.25 LSB | tt, 27 C | met |
+| fit_corners | within 4 LSB | 1.89 LSB at ff, -20 C; 2.37 LSB at tt, 70 C; 2.54 LSB at ss, 70 C; 3.83 LSB at ff, 70 C (these four with vb_pu at vdda - 1.22 V); no figure at tt and ss, -20 C (timestep too small) | every corner, -20 and 70 C | not met, pending |
+| droop | 488 uV | 233 uV (leakage into in_dac 8.5 pA, xc -1.0 pA, xd -7.4 pA, xu 8.1 pA) | ff, 70 C | met |
 | noise (estimate) | 250 uV | 200 uV tt, 177 uV ss, 228 uV ff | every corner | met |
-| energy | 80 pJ | 116 pJ | tt, 1.8 V, 27 C | not met, pending |
-| powerdown | 10 nA | 0.13 nA | ff, 70 C | met |
+| energy | 80 pJ | 73.5 pJ | tt, 1.8 V, 27 C | met |
+| powerdown | 10 nA | 1.00 nA (vdda 0.24 nA, vb_pd 0.58 nA, vb_pu 0.17 nA) | ff, 70 C | met |
 | dnl, inl | 0.6 LSB, 2 LSB | no model yet | | pending |
 | trim_search | 1 code | no trim search yet | | stretch, not built |
-| step_ratio | 2 % | no model yet (transistors: 113 LSB a coarse step at tt) | | pending |
+| step_ratio | 2 % | no model yet (transistors: 112.7 LSB a coarse step at tt) | | pending |
 | az_phase_margin | 50 deg | 89.8 deg worst | every corner | met |
 | preamp_bias | 0 mV | 130 mV | ss, 1.65 V, -20 C | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | met |
 | conversion_cycles | 40 | 28 from start to code_valid | Icarus | met |
 | route_violations, setup_slack, hold_slack | | no flow yet | | pending |
-| cidac_coarse_spread (project) | 0.25 % | 0.22 % tt, 1.17 % ss, 0.50 % ff | every corner | not met, pending |
-| cidac_coarse_trim_low and high (project) | -12 % and +12 % | -17.0 / +16.4 % tt, -14.9 / +14.7 % ss, -18.7 / +18.1 % ff | every corner | met |
-| cidac_pedestal (project) | 110 to 130 LSB | 119.4 tt, 113.5 ss, 126.4 ff | every corner | met |
-| cidac_pu_pd (project) | within 2 % | -0.86 % | tt | met |
-| cidac_xd_floor (project) | 100 mV | 157 mV tt, 132 mV ss, 149 mV ff | every corner | met |
+| cidac_coarse_spread (project) | 0.25 % | 0.29 % tt, 0.28 % ss, 0.59 % ff | every corner | not met, pending |
+| cidac_coarse_trim_low and high (project) | -12 % and +12 % | -15.8 / +15.2 % tt, -14.2 / +13.8 % ss, -17.5 / +16.9 % ff | every corner | met |
+| cidac_pedestal (project) | 110 to 130 LSB | 119.3 tt, 110.5 ss, 127.7 ff | every corner | met |
+| cidac_pu_pd (project) | within 2 % | -0.16 % | tt | met |
+| cidac_xd_floor (project) | 100 mV | 149 mV tt, 146 mV ss, 132 mV ff | every corner | met |
+| window_length (project) | 120 to 240 ns | 171 to 203 ns (172 tt -20 C, 199 tt 70 C, 180 ss -20 C, 203 ss 70 C, 171 ff -20 C, 199 ff 70 C) | every corner, -20 and 70 C | met |
+| window_strobe (project) | 3 taus | 2.66 at ss, 70 C (tau 109 ns); 3.14 to 4.85 elsewhere | every corner, -20 and 70 C | not met, pending |
 | level_shifter_flip (project) | 50 ns | 8.35 ns worst, 5.64 ns best | ss, -20 C, vdda 1.65 and 1.95 V, vddd 1.08 and 1.32 V | met |
 | sample_settle, sample_leak (project) | 1000 ns, 2000 fA | 503 ns ss, 10.4 fA ff | every corner | met |
 | comparator_trip (project) | 3 LSB | 1.20 LSB | tt | met |
-| comparator_recovery (project) | 0 | 0 wrong decisions | tt | met |
+| comparator_recovery (project) | 0 | 0 wrong decisions | every corner | met |
 
-Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository, as `.ci/run` runs it, on 2026-12-19, and from the schematic. The noise row is an estimate from preamplifier .noise and both kT/C samples, because ngspice has no periodic noise analysis. fit_corners and energy are not met yet, and signoff/pending gives the reasons. At ff the column's operating point fails in that run (timestep too small), so ff gives no fit figure, and the runs at tt and ss at -20 C did not finish within the bench's 60-minute limit. The run ended SIGNOFF OPEN, with 19 of 27 rows met, the eight others listed in signoff/pending, and the planted fault caught.
+The noise row is an estimate from preamplifier .noise and both kT/C samples, because ngspice has no periodic noise analysis.
 
-One column run (four conversions after the wake-up, 180 us of simulated time) takes about 21 minutes on an idle core at tt (`signoff sim signoff/acacolumnsar.toml column --corner tt --at temp=27`) and about 26 minutes at ss, 70 C with eight runs sharing eight cores (the clean-clone run). That is more than the 15 minutes that the design review budgeted for a run at ss.
+The energy of a conversion at tt splits by supply strap as follows (column bench, second conversion):
 
-Benches whose rows sit at other corners were also run at tt, each with `signoff sim signoff/acacolumnsar.toml BENCH --corner tt`: droop 151 uV (reset hold 96 uV), powerdown 30 nA (see signoff/pending), level shifter 6.35 ns, comparator trip point 1.20 LSB.
+| branch | pJ |
+|---|---|
+| preamplifier | 25.6 |
+| latch | 1.8 |
+| level shifters | 21.1 |
+| inject window | 7.2 |
+| ci-cells and inject gates | 15.3 |
+| bias lines | 2.5 |
+| total | 73.5 |
 
-Leakage into each node at ff, 70 C (droop bench): in_dac 7.5 pA, xc 1.1 pA, xd 7.4 pA, xu 8.5 pA. The lowest xu during the full-scale hold is 427 mV, so the xu reset switch never sees a negative gate-source voltage.
+The preamplifier tail (0.5 uA for 29 cycles) and the level shifters dominate. The first cut's 116 pJ had 31 pJ in the starved-inverter window and 18 pJ in the dn lines, which loaded the select devices of every unit.
+
+## Run time
+
+One column run (20 us in power-down, the wake-up and four conversions, 198.5 us of simulated time) took 53 min at tt, 27 C inside the clean-clone run (about 51 to 53 min at every point that finished), with the seven column runs and the other benches sharing eight cores. That is more than the 15 min a run that the design review budgeted, and more than the first cut's 21 min on an idle core. ngspice lowers trtol to 1 for the d_cosim bridges, an injecting cycle takes about 500 timepoints clustered at the clock edges and at the window's close, and every trtol above 1 that was tried stopped the run at a window's close. At -20 C the tt and ss runs stop with "timestep too small" at the close of the first window of the xu lift, so they give no figure. The whole `.ci/run` took @CIMIN@ min on eight cores, against the 30 min aimed at. Both stand in `signoff/pending`.
 
 ## Getting started
 

@@ -47,7 +47,7 @@ With all 2087 capacitors of the array written as unit instances, the 55 mOhm ser
 The droop bench fired the coarse cell repeatedly without resetting its cs, so its full-scale walk was the pedestal plus one coarse step. It now resets cs between firings and reaches full scale, and the droop at ff, 70 C rose from 178 uV to 236 uV (limit 488 uV).
 
 ### The shorter window moved the coarse and pull-up ratios
-With the reference-timed window (about 180 ns at tt) in place of a 265 ns pulse, the coarse step spread over eight firings rose to 0.29 % at tt and 0.61 % at ff, and the fine pull-up 32 fell 3.6 % short of the pull-down 32 at tt with vb_pu at vdda - 1.2 V. The typical vb_pu is now vdda - 1.22 V, which gives -0.16 % at tt (cidac bench). The coarse spread waits for the bias lines of the model's calibration and stays in signoff/pending.
+With the reference-timed window (about 180 ns at tt) in place of a 265 ns pulse, the coarse step spread over eight firings rose to 0.29 % at tt and 0.61 % at ff, and the fine pull-up 32 fell 3.6 % short of the pull-down 32 at tt with vb_pu at vdda - 1.2 V. In the cidac bench vb_pu at vdda - 1.22 V gives -0.16 % at tt. The same line in the column run at tt, 27 C moved the codes to 2.35 LSB from their line, against 1.25 LSB at vdda - 1.2 V, so the column keeps vdda - 1.2 V until the model's calibration sets both bias lines. The coarse spread waits for the same calibration and stays in signoff/pending.
 
 ## Inject window
 
@@ -56,6 +56,12 @@ The first cut's window was a starved inverter charging an 11 um MIM, 264 ns at t
 
 ### A window that closed in 2 ns stopped the column transient
 Two windows with a 1.5 to 2 ns falling edge on win (one with a latch on nA nodes, one fully static) stopped the column run with "timestep too small" at the close of a window, at the first one with trtol 7 and within the first twelve cycles with trtol 1 (tt, 27 C). The first cut's slow window had passed the same points, and so did the static window once its output pull-down was made weak (0.3/3 um), so that win falls in about 20 ns. A slow close also turns the 400 or so cascode gates of a firing off gently. The cell current is deep in its logarithmic tail at that point, so the slower edge moves the charge by little, and the cidac bench takes every figure with the same window.
+
+### The window followed the temperature the wrong way
+The first reference-timed window is about 180 ns at tt and grows to 203 ns at ss, 70 C, where the preamplifier's tau is 109 ns, so only 2.66 taus are left before the strobe (window bench) against the 3 that the project row asks. A second design, whose reference copy is three times the diode's length so that its current rises 9 % from 27 to 70 C, and whose timing capacitance is the detector's own gate, read 156 to 197 ns, 3.07 taus at ss, 70 C and 0.28 pJ a window in the window bench. It holds its detector node by charge during the window and has not been run in the column yet, so the first design stays in place and the row stays in signoff/pending.
+
+### The comparator stopped on its bias node at ff
+With the residue steps spread over the window, the comparator bench at ff stopped with "timestep too small" at vbn_ref on a strobe near the trip point. The bench's diode node now has 150 fF, as the column's bias line has, and steps of 0.5, 1 and 2 ns all pass.
 
 ## Column supply
 
