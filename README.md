@@ -83,7 +83,7 @@ The preamplifier tail (0.5 uA for 29 cycles) and the level shifters dominate. Th
 
 ## Run time
 
-One column run (20 us in power-down, the wake-up and four conversions, 198.5 us of simulated time) took 53 min at tt, 27 C inside the clean-clone run (about 51 to 53 min at every point that finished), with the seven column runs and the other benches sharing eight cores. That is more than the 15 min a run that the design review budgeted, and more than the first cut's 21 min on an idle core. ngspice lowers trtol to 1 for the d_cosim bridges, an injecting cycle takes about 500 timepoints clustered at the clock edges and at the window's close, and every trtol above 1 that was tried stopped the run at a window's close. At -20 C the tt and ss runs stop with "timestep too small" at the close of the first window of the xu lift, so they give no figure. The whole `.ci/run` took @CIMIN@ min on eight cores, against the 30 min aimed at. Both stand in `signoff/pending`.
+One column run (20 us in power-down, the wake-up and four conversions, 198.5 us of simulated time) took 53 min at tt, 27 C inside the clean-clone run (about 51 to 53 min at every point that finished), with the seven column runs and the other benches sharing eight cores. That is more than the 15 min a run that the design review budgeted, and more than the first cut's 21 min on an idle core. ngspice lowers trtol to 1 for the d_cosim bridges, an injecting cycle takes about 500 timepoints clustered at the clock edges and at the window's close, and every trtol above 1 that was tried stopped the run at a window's close. At -20 C the tt and ss runs stop with "timestep too small" at the close of the first window of the xu lift, so they give no figure. The whole `.ci/run` took 73 min on eight cores, against the 30 min aimed at. Both stand in `signoff/pending`. That clean-clone run ended SIGNOFF FAIL on fit_typical alone, at 2.35 LSB with vb_pu at vdda - 1.22 V in the column. Every other miss was on the pending list, and the planted fault was caught.
 
 ## Getting started
 
