@@ -90,7 +90,7 @@ C {lab_pin.sym} -20 900 0 0 {name=l150 lab=win_b}
 C {lab_pin.sym} 20 870 0 1 {name=l151 lab=vdda}
 C {lab_pin.sym} 20 900 0 1 {name=l152 lab=vdda}
 C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CR model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-T {timing capacitor; MIM, so the corners move it by a few percent only} -20 1345 0 0 0.2 0.2 {}
+T {timing capacitor, 24 fF of MIM; with the gates and junctions on the ramp about 34 fF} -20 1345 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1270 0 0 {name=l153 lab=ramp}
 C {lab_pin.sym} 0 1330 0 0 {name=l154 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 450 1300 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}

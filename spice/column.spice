@@ -23,8 +23,8 @@ xdecap_ls vdda_ls_sw vssa cap_cmim w=20u l=20u m=1
 xheader_dac vdda_dac_sw pd_h vdda_dac vdda_dac sg13_hv_pmos w=20u l=0.5u ng=4
 xclamp_dac vdda_dac_sw pd_h vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1
 xdecap_dac vdda_dac_sw vssa cap_cmim w=25.8u l=25.8u m=1
-* window header 4/0.5 um and 0.15 pF: the window's latch and its output stage charge
-* about 50 fF of gates within a nanosecond, which an undecoupled rail cannot supply
+* window header 4/0.5 um and 0.15 pF: the window's output stage charges
+* about 66 fF of inject gates and wire, which an undecoupled rail cannot supply
 xheader_win vdda_win_sw pd_h vdda_win vdda_win sg13_hv_pmos w=4u l=0.5u ng=1
 xclamp_win vdda_win_sw pd_h vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1
 xdecap_win vdda_win_sw vssa cap_cmim w=10u l=10u m=1

@@ -4,8 +4,8 @@
 * pull-up cell of the same weight takes dump as its fire and fire as its dump
 .subckt inject_gate inj win dn dn_b fire_b dump_b fire dump vdda vssa
 
-* nand of inj, win and dn; 1 um stacked devices pull the 64-unit cell's gate pair
-* (about 60 fF with wiring) in a few ns
+* nand of inj, win and dn; the stack is three high, so 1 um to pull the 64-unit cell's gate pair
+* (about 60 fF with wiring, an estimate)
 xf_n1 fire_b inj f1 vssa sg13_hv_nmos w=1u l=0.45u
 xf_n2 f1 win f2 vssa sg13_hv_nmos w=1u l=0.45u
 xf_n3 f2 dn vssa vssa sg13_hv_nmos w=1u l=0.45u
