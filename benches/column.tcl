@@ -165,12 +165,18 @@ set meters {}
 foreach branch $branches { lappend meters i(vm_$branch) }
 set t1 [expr {$first + $period}]
 set t2 [expr {$t1 + $period}]
+# KLU, because Sparse 1.3 factorizes about 60 times slower at -20 C; trtol back to 7,
+# which the bridges lower to 1, with chgtol 1e-16 so that the small logic nodes still
+# limit the step at each flip, since once Newton fails at a flip no smaller step recovers
 puts $deck ".control
 set num_threads=1
+set xtrtol=7
+option klu
+option chgtol=1e-16
 optran 1 1 1 0 0 0
 save v(col) v(b_code_valid) v(b_code0) v(b_code1) v(b_code2) v(b_code3) v(b_code4) v(b_code5) v(b_code6) v(b_code7) v(b_code8) v(b_code9)
 + v(vdda) [join $meters] i(vb_pd) i(vb_pu) i(vcm) i(vbn) v(vb_pd_s) v(vb_pu_s) v(vcm_s) v(vbn_s)
-tran 20n [us $stop] 0 20n"
+tran 100n [us $stop] 0 100n"
 foreach branch $branches {
     puts $deck "let p_$branch = v(vdda)*i(vm_$branch)"
     puts $deck "meas tran e_$branch integ p_$branch from=[us $t1] to=[us $t2]"
