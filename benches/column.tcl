@@ -167,12 +167,15 @@ set t1 [expr {$first + $period}]
 set t2 [expr {$t1 + $period}]
 # KLU, because Sparse 1.3 factorizes about 60 times slower at -20 C; trtol back to 7,
 # which the bridges lower to 1, with chgtol 1e-16 so that the small logic nodes still
-# limit the step at each flip, since once Newton fails at a flip no smaller step recovers
+# limit the step at each flip, since once Newton fails at a flip no smaller step recovers;
+# with KLU the operating point at tt, 70 C failed every stepping until each node got a
+# 1 fS shunt, which is about the leakage of a held node
 puts $deck ".control
 set num_threads=1
 set xtrtol=7
 option klu
 option chgtol=1e-16
+option rshunt=1e15
 optran 1 1 1 0 0 0
 save v(col) v(b_code_valid) v(b_code0) v(b_code1) v(b_code2) v(b_code3) v(b_code4) v(b_code5) v(b_code6) v(b_code7) v(b_code8) v(b_code9)
 + v(vdda) [join $meters] i(vb_pd) i(vb_pu) i(vcm) i(vbn) v(vb_pd_s) v(vb_pu_s) v(vcm_s) v(vbn_s)
