@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
    * - R9
      - Seven column runs of 15 to 40 minutes each fill most of the CI time.
      - minor
-     - Trims are preloaded as the sequencer's initial state, and the column bench saves only the nodes it measures.
+     - Trims are preloaded as the sequencer's initial state, and the column bench saves only the nodes it measures. The bench solves with KLU and runs with trtol 7, chgtol 1e-16 and a 100 ns step limit, so every corner finishes, but a run still takes 61 to 70 min and stands in ``signoff/pending``.
      - The CPU time of the column run at ss is recorded in the README.
    * - R10
      - A pedestal after the coarse search leaves the top 119 LSB of the range unreachable.

@@ -31,23 +31,23 @@ The column converts four column-line drops at tt, 1.8 V, 27 C with trims at mid 
 | drop at the sampling instants | code |
 |---|---|
 | 0.0 mV | 2 |
-| 163.1 mV | 314 |
-| 326.9 mV | 631 |
-| 489.4 mV (98 % of full scale) | 943 |
+| 163.1 mV | 313 |
+| 326.9 mV | 630 |
+| 489.4 mV (98 % of full scale) | 942 |
 
-The largest distance of a code from their least-squares line is 1.25 LSB. These codes, fit_typical and the energy come from the column bench at tt, 27 C with vb_pu at vdda - 1.2 V, run on 2026-12-20 as `make column` runs it (`signoff sim signoff/acacolumnsar.toml column --corner tt --at temp=27`, with one line added to write the timepoints). The clean-clone run used vb_pu at vdda - 1.22 V in the column too, read 2.35 LSB and 73.3 pJ there, and the column bench now keeps vdda - 1.2 V (see fixed-bias in `signoff/pending`).
+The largest distance of a code from their least-squares line is 1.65 LSB.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| fit_typical | within 2 LSB | 1.25 LSB | tt, 27 C | met |
-| fit_corners | within 4 LSB | 1.89 LSB at ff, -20 C; 2.37 LSB at tt, 70 C; 2.54 LSB at ss, 70 C; 3.83 LSB at ff, 70 C (these four with vb_pu at vdda - 1.22 V); no figure at tt and ss, -20 C (timestep too small) | every corner, -20 and 70 C | not met, pending |
+| fit_typical | within 2 LSB | 1.65 LSB | tt, 27 C | met |
+| fit_corners | within 4 LSB | 1.67 LSB at ff, -20 C; 2.04 LSB at ss, 70 C; 2.91 LSB at ff, 70 C; 2.97 LSB at tt, 70 C; 24.2 LSB at tt, -20 C and 90.4 LSB at ss, -20 C, where the full-scale code clips at 1023 with the typical bias lines | every corner, -20 and 70 C | not met, pending |
 | droop | 488 uV | 233 uV (leakage into in_dac 8.5 pA, xc -1.0 pA, xd -7.4 pA, xu 8.1 pA) | ff, 70 C | met |
 | noise (estimate) | 250 uV | 200 uV tt, 177 uV ss, 228 uV ff | every corner | met |
-| energy | 80 pJ | 73.5 pJ | tt, 1.8 V, 27 C | met |
+| energy | 80 pJ | 74.3 pJ | tt, 1.8 V, 27 C | met |
 | powerdown | 10 nA | 1.00 nA (vdda 0.24 nA, vb_pd 0.58 nA, vb_pu 0.17 nA) | ff, 70 C | met |
 | dnl, inl | 0.6 LSB, 2 LSB | no model yet | | pending |
 | trim_search | 1 code | no trim search yet | | stretch, not built |
-| step_ratio | 2 % | no model yet (transistors: 112.7 LSB a coarse step at tt) | | pending |
+| step_ratio | 2 % | no model yet (transistors: 112.8 LSB a coarse step at tt) | | pending |
 | az_phase_margin | 50 deg | 89.8 deg worst | every corner | met |
 | preamp_bias | 0 mV | 130 mV | ss, 1.65 V, -20 C | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | met |
@@ -55,11 +55,11 @@ The largest distance of a code from their least-squares line is 1.25 LSB. These 
 | route_violations, setup_slack, hold_slack | | no flow yet | | pending |
 | cidac_coarse_spread (project) | 0.25 % | 0.29 % tt, 0.28 % ss, 0.59 % ff | every corner | not met, pending |
 | cidac_coarse_trim_low and high (project) | -12 % and +12 % | -15.8 / +15.2 % tt, -14.2 / +13.8 % ss, -17.5 / +16.9 % ff | every corner | met |
-| cidac_pedestal (project) | 110 to 130 LSB | 119.3 tt, 110.5 ss, 127.7 ff | every corner | met |
-| cidac_pu_pd (project) | within 2 % | -0.16 % | tt | met |
-| cidac_xd_floor (project) | 100 mV | 149 mV tt, 146 mV ss, 132 mV ff | every corner | met |
-| window_length (project) | 120 to 240 ns | 171 to 203 ns (172 tt -20 C, 199 tt 70 C, 180 ss -20 C, 203 ss 70 C, 171 ff -20 C, 199 ff 70 C) | every corner, -20 and 70 C | met |
-| window_strobe (project) | 3 taus | 2.66 at ss, 70 C (tau 109 ns); 3.14 to 4.85 elsewhere | every corner, -20 and 70 C | not met, pending |
+| cidac_pedestal (project) | 110 to 130 LSB | 119.3 tt, 110.6 ss, 127.8 ff | every corner | met |
+| cidac_pu_pd (project) | within 2 % | -0.05 % | tt | met |
+| cidac_xd_floor (project) | 100 mV | 148 mV tt, 145 mV ss, 132 mV ff | every corner | met |
+| window_length (project) | 120 to 240 ns | 172 to 207 ns (174 tt -20 C, 202 tt 70 C, 183 ss -20 C, 207 ss 70 C, 172 ff -20 C, 201 ff 70 C) | every corner, -20 and 70 C | met |
+| window_strobe (project) | 3 taus | 2.63 at ss, 70 C (tau 109 ns); 3.11 to 4.83 elsewhere | every corner, -20 and 70 C | not met, pending |
 | level_shifter_flip (project) | 50 ns | 8.35 ns worst, 5.64 ns best | ss, -20 C, vdda 1.65 and 1.95 V, vddd 1.08 and 1.32 V | met |
 | sample_settle, sample_leak (project) | 1000 ns, 2000 fA | 503 ns ss, 10.4 fA ff | every corner | met |
 | comparator_trip (project) | 3 LSB | 1.20 LSB | tt | met |
@@ -71,19 +71,21 @@ The energy of a conversion at tt splits by supply strap as follows (column bench
 
 | branch | pJ |
 |---|---|
-| preamplifier | 25.6 |
+| preamplifier | 25.7 |
 | latch | 1.8 |
-| level shifters | 21.1 |
-| inject window | 7.2 |
+| level shifters | 20.9 |
+| inject window | 8.3 |
 | ci-cells and inject gates | 15.3 |
 | bias lines | 2.5 |
-| total | 73.5 |
+| total | 74.3 |
 
 The preamplifier tail (0.5 uA for 29 cycles) and the level shifters dominate. The first cut's 116 pJ had 31 pJ in the starved-inverter window and 18 pJ in the dn lines, which loaded the select devices of every unit.
 
 ## Run time
 
-One column run (20 us in power-down, the wake-up and four conversions, 198.5 us of simulated time) took 53 min at tt, 27 C inside the clean-clone run (about 51 to 53 min at every point that finished), with the seven column runs and the other benches sharing eight cores. That is more than the 15 min a run that the design review budgeted, and more than the first cut's 21 min on an idle core. ngspice lowers trtol to 1 for the d_cosim bridges, an injecting cycle takes about 500 timepoints clustered at the clock edges and at the window's close, and every trtol above 1 that was tried stopped the run at a window's close. At -20 C the tt and ss runs stop with "timestep too small" at the close of the first window of the xu lift, so they give no figure. The whole `.ci/run` took 73 min on eight cores, against the 30 min aimed at. Both stand in `signoff/pending`. That clean-clone run ended SIGNOFF FAIL on fit_typical alone, at 2.35 LSB with vb_pu at vdda - 1.22 V in the column. Every other miss was on the pending list, and the planted fault was caught.
+One column run (20 us in power-down, the wake-up and four conversions, 198.5 us of simulated time) took 61 to 70 min in the clean-clone run of 2026-12-20 (64 min at tt, 27 C), with the seven column runs and the other benches sharing eight cores, and the whole `.ci/run` took about 85 min. That is more than the 15 min a run that the design review budgeted and the 30 min aimed at for CI, and both stand in `signoff/pending`. A run at tt, 27 C takes about 460 000 Newton iterations over 98 000 accepted timepoints, and each iteration evaluates about 780 PSP devices.
+
+The bench solves with KLU, because Sparse 1.3 factorizes about 60 times slower at -20 C, with trtol 7 (the bridges would lower it to 1), chgtol 1e-16, a 1 fS shunt on every node and a 100 ns step limit. Before this, the runs at tt and ss, -20 C stopped with "timestep too small" at a window's close, and so did every run with trtol above 1. Now every corner and temperature end finishes (see Column run in the design notes).
 
 ## Getting started
 
