@@ -83,7 +83,7 @@ The preamplifier tail (0.5 uA for 29 cycles) and the level shifters dominate. Th
 
 ## Run time
 
-One column run (20 us in power-down, the wake-up and four conversions, 198.5 us of simulated time) took 61 to 70 min in the clean-clone run of 2026-12-20 (64 min at tt, 27 C), with the seven column runs and the other benches sharing eight cores, and the whole `.ci/run` took about 85 min. That is more than the 15 min a run that the design review budgeted and the 30 min aimed at for CI, and both stand in `signoff/pending`. A run at tt, 27 C takes about 460 000 Newton iterations over 98 000 accepted timepoints, and each iteration evaluates about 780 PSP devices.
+One column run (20 us in power-down, the wake-up and four conversions, 198.5 us of simulated time) took 61 to 70 min in the clean-clone run of 2026-12-20 (64 min at tt, 27 C), with the seven column runs and the other benches sharing eight cores, and the whole `.ci/run` took 92 min. That is more than the 15 min a run that the design review budgeted and the 30 min aimed at for CI, and both stand in `signoff/pending`. A run at tt, 27 C takes about 460 000 Newton iterations over 98 000 accepted timepoints, and each iteration evaluates about 780 PSP devices.
 
 The bench solves with KLU, because Sparse 1.3 factorizes about 60 times slower at -20 C, with trtol 7 (the bridges would lower it to 1), chgtol 1e-16, a 1 fS shunt on every node and a 100 ns step limit. Before this, the runs at tt and ss, -20 C stopped with "timestep too small" at a window's close, and so did every run with trtol above 1. Now every corner and temperature end finishes (see Column run in the design notes).
 
