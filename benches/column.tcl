@@ -165,11 +165,10 @@ set meters {}
 foreach branch $branches { lappend meters i(vm_$branch) }
 set t1 [expr {$first + $period}]
 set t2 [expr {$t1 + $period}]
-# KLU, because Sparse 1.3 factorizes about 60 times slower at -20 C; trtol back to 7,
-# which the bridges lower to 1, with chgtol 1e-16 so that the small logic nodes still
-# limit the step at each flip, since once Newton fails at a flip no smaller step recovers;
-# with KLU the operating point at tt, 70 C failed every stepping until each node got a
-# 1 fS shunt, which is about the leakage of a held node
+# Sparse 1.3 factorizes about 60 times slower at -20 C, so the run solves with KLU. The
+# bridges lower trtol to 1. It goes back to 7 with chgtol 1e-16, so that the small logic
+# nodes still limit the step at each flip, because once Newton fails at a flip no smaller
+# step recovers. With KLU the operating point at tt, 70 C needs the 1 fS shunt.
 puts $deck ".control
 set num_threads=1
 set xtrtol=7
