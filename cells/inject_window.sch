@@ -102,6 +102,6 @@ T {wire estimate} 880 1345 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 1270 0 0 {name=l157 lab=a}
 C {lab_pin.sym} 900 1330 0 0 {name=l158 lab=vssa}
 C {sg13g2_pr/cap_cmim.sym} 1350 1300 0 0 {name=CE model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
-T {edge capacitor, 20 fF: a_b falls in about 1 ns, so the column transient does not cross the close in one step} 1330 1345 0 0 0.2 0.2 {}
+T {edge capacitor, about 20 fF: a_b falls in about 1 ns (hand estimate) instead of a fraction of one, for the column transient at the close; 1.1 pJ a conversion} 1330 1345 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1350 1270 0 0 {name=l159 lab=a_b}
 C {lab_pin.sym} 1350 1330 0 0 {name=l160 lab=vssa}

@@ -71,10 +71,13 @@ The column's vdda is split into five straps (preamplifier, latch, level shifters
 ## Column run
 
 ### Sparse 1.3 stalled at -20 C
-At tt and ss, -20 C, the column run spent most of its time factorizing the matrix. In the column deck at ss, -20 C, the first 200 ns took 138 s, of which 112 s went into factorization (about 60 ms each, against about 1 ms at 27 C). KLU factorizes the same 200 ns in 0.9 s. The column bench now solves with KLU. At tt, 27 C, KLU took about 15 % more Newton iterations than Sparse for the same timepoints (the first 60 us). With KLU the operating point at tt, 70 C failed dynamic gmin, true gmin and source stepping, all of which Sparse had passed. A 1 fS shunt on every node (option rshunt, about the leakage of a held node at 27 C) lets dynamic gmin stepping converge there.
+At tt and ss, -20 C, the column run spent most of its time factorizing the matrix. In the column deck at ss, -20 C, the first 200 ns took 138 s, of which 112 s went into factorization (about 60 ms each, against about 1 ms at 27 C). KLU factorizes the same 200 ns in 0.9 s. The column bench now solves with KLU. At tt, 27 C, KLU took about 15 % more Newton iterations than Sparse for the same timepoints (the first 60 us). With KLU the operating point at tt, 70 C failed dynamic gmin, true gmin and source stepping, all of which Sparse had passed. A 1 fS shunt on every node (option rshunt) lets dynamic gmin stepping converge there. It draws about 1 fA at 1 V, well below the 1 to 9 pA that the droop bench reads on the DAC nodes at ff, 70 C, but its effect on the codes was not run separately, and the droop bench runs without it.
 
 ### A step across the window's close was never recovered
-Runs with trtol above 1, and every run at ss and tt, -20 C, stopped with "timestep too small" at the close of an inject window, most often the first close of the xu lift. The last accepted point always lay just before the detector's second inverter flips, with the first stage's output rising a few tenths of a volt per step. The step that crosses the flip takes a_b, win_b, win, nine inject gates and up to 127 cascode gates through their transitions at once, Newton fails, and every smaller step that follows fails as well, down to 1e-19 s. In the ngspice source that was read, compiled (OSDI) devices such as the kit's PSP models take their voltages from the last iterate, so each retry starts from the failed one instead of a prediction. Looser Newton tolerances (reltol 1e-2, vntol 1e-4, abstol 1e-9), gmin 1e-9, a 1 nS shunt on every node, 100 Newton iterations, trapezoidal integration and a 100 pF capacitor on the bench supply all stopped at the same close. The same close also stopped a run with the sequencer's outputs replayed from sources and no XSPICE device, so the bridges are not the cause. A 20 fF MIM capacitor on a_b now spreads its fall over about 1 ns, and the column bench lowers chgtol, so that the small logic nodes limit the step before they flip. With chgtol 1e-15 C the run at ss, -20 C still stopped at the close of 50.67 us, and trtol 3 stopped at 65.68 us. The bench runs with chgtol 1e-16 C and trtol 7. With chgtol 1e-15 and Sparse, trtol 7 gave codes at tt, 27 C within one code of the trtol 1 run (6, 315, 633 and 945 against 6, 316, 634 and 946, vb_pu at vdda - 1.22 V).
+Runs with trtol above 1, and every run at ss and tt, -20 C, stopped with "timestep too small" at the close of an inject window, most often the first close of the xu lift. The last accepted point always lay just before the detector's second inverter flips, with the first stage's output rising a few tenths of a volt per step. The step that crosses the flip takes a_b, win_b, win, nine inject gates and up to 127 cascode gates through their transitions at once, Newton fails, and every smaller step that follows fails as well, down to 1e-19 s. In the public ngspice source that was read (a stored copy, not checked against the installed ngspice 45 build), compiled (OSDI) devices such as the kit's PSP models take their voltages from the last iterate, so each retry starts from the failed one instead of a prediction. Looser Newton tolerances (reltol 1e-2, vntol 1e-4, abstol 1e-9), gmin 1e-9, a 1 nS shunt on every node, 100 Newton iterations, trapezoidal integration and a 100 pF capacitor on the bench supply all stopped at the same close. The same close also stopped a run with the sequencer's outputs replayed from sources and no XSPICE device, so the bridges are not the cause. A 20 fF MIM capacitor on a_b now spreads its fall over about 1 ns, and the column bench lowers chgtol, so that the small logic nodes limit the step before they flip. With chgtol 1e-15 C the run at ss, -20 C still stopped at the close of 50.67 us, and trtol 3 stopped at 65.68 us. The bench runs with chgtol 1e-16 C and trtol 7. The edge capacitor costs about 1.1 pJ a conversion (window strap 8.3 pJ against 7.2 pJ), and the final settings were not run without it, so whether chgtol 1e-16 alone would pass the close at ss, -20 C is not known. With chgtol 1e-15 and Sparse, trtol 7 gave codes at tt, 27 C within one code of the trtol 1 run (6, 315, 633 and 945 against 6, 316, 634 and 946, vb_pu at vdda - 1.22 V).
+
+### Inverter output cells stopped the run at a clock edge
+The sequencer's 32 output cells (sg13g2_buf_1) were replaced by sg13g2_inv_1 behind an inverted bridge, 64 devices fewer. With KLU, trtol 7 and chgtol 1e-15 that run at tt, 27 C stopped with "timestep too small" at the clock edge of 108.5 us ("trouble with node vddd"), where the inverters switch during the bridge's 1 ns ramp. The buffers stay, and every later run used them.
 
 ## Sequencer
 
