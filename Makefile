@@ -44,3 +44,8 @@ column: netlists rtl
 # the whole sign-off, as CI runs it
 signoff: netlists rtl
 	signoff run signoff/acacolumnsar.toml
+
+# the crossed corners of supply, temperature and passives, which CI does not run (about an hour)
+.PHONY: crossed
+crossed: netlists
+	tclsh scripts/crossed.tcl

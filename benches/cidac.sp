@@ -3,6 +3,8 @@ cidac bench: unit and binary weights, pedestal, pull-down and pull-up 32, eight 
 .include spice/cidac.spice
 .include spice/inject_gate.spice
 .param vdd=1.8
+* the bias lines, which the cidac command bench sets from the calibration at each corner
+.param vb_pd_line=1.045 vb_pu_line={vdd-1.22}
 * steps are resolved to 0.05 % of 50 mV, so the tolerances are tighter than the sign-off default
 .option reltol=1e-5 vntol=1e-7
 .csparam half={vdd/2}
@@ -11,11 +13,11 @@ cidac bench: unit and binary weights, pedestal, pull-down and pull-up 32, eight 
 * (timestep too small) when the window cell trips
 vdda vdda_s 0 {vdd}
 vmeter vdda_s vdda 0
-vpd vb_pd_s 0 1.045
+vpd vb_pd_s 0 {vb_pd_line}
 rpd vb_pd_s vb_pd 10k
 * the column's own decoupling of the bias lines
 xcpd vb_pd 0 cap_cmim w=20u l=20u
-vpu vb_pu_s 0 {vdd-1.22}
+vpu vb_pu_s 0 {vb_pu_line}
 rpu vb_pu_s vb_pu 10k
 xcpu vb_pu 0 cap_cmim w=20u l=20u
 vcm vcm 0 {vdd-0.25}

@@ -5,6 +5,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spicelog.tcl]
 source [file join $root scripts fit.tcl]
+source [file join $root scripts characterize.tcl]
+source [file join $root scripts calibrate.tcl]
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -20,16 +22,52 @@ set netlist [need SIGNOFF_NETLIST]
 set vdd [need SIGNOFF_VDD]
 set vddd [need SIGNOFF_VDDD]
 
-# trims at mid code and fixed bias lines until the model's calibration exists
-set trim_coarse 64
-set trim_pedestal 64
-set vb_pd 1.045
-set vb_pu [expr {$vdd - 1.2}]
+# block simulations at this corner: the bias lines, then the model's parameters
+set started [clock milliseconds]
+if {[catch {
+    set steps [characterize::bias_run $folder $header $netlist $root $vdd]
+    set lines [characterize::bias_lines $steps $vdd]
+    set vb_pd [dict get $lines vb_pd]
+    set vb_pu [dict get $lines vb_pu]
+    set parameters [characterize::model_run $folder $header $netlist $root $vdd $vddd $vb_pd $vb_pu]
+} message]} {
+    puts stderr "column: block simulation failed: $message"
+    exit 1
+}
+# The model's decisions carry the preamplifier noise of the noise bench at tt (149 uV at
+# the column), typed in, because benches share no results.
+dict set parameters noise_v [expr {149e-6 * [dict get $parameters alpha]}]
+# signoff sets a seed only for mismatch samples; the nominal run takes seed 1
+set seed 1
+if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+    set seed $::env(SIGNOFF_SEED)
+}
+dict set parameters seed $seed
+set block_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+dict for {name value} $parameters {
+    puts "model_$name = $value"
+}
+
+# the model's calibration: the sequencer's own trim search in Icarus, with the column
+# line held at vref, then the model's codes of the four nominal drops
+set nominal_drops {0.0 0.1631 0.3269 0.4894}
+if {[catch {calibrate::run [file join $folder model] $parameters $nominal_drops} calibration]} {
+    puts stderr "column: the model's calibration failed: $calibration"
+    exit 1
+}
+set trim_coarse [dict get $calibration trim_coarse]
+set trim_pedestal [dict get $calibration trim_pedestal]
 set vcm [expr {$vdd - 0.25}]
 puts [format "trim_coarse = %d" $trim_coarse]
 puts [format "trim_pedestal = %d" $trim_pedestal]
+puts [format "trim_flag = %d" [dict get $calibration trim_flag]]
 puts [format "vb_pd_v = %.4f" $vb_pd]
 puts [format "vb_pu_v = %.4f" $vb_pu]
+set j 0
+foreach code [dict get $calibration codes] {
+    puts [format "model_code%d = %d" $j $code]
+    incr j
+}
 
 # floating-diffusion drops of the four conversions, volts
 set fd_steps {0.0 0.2 0.4 0.6}
@@ -261,4 +299,5 @@ foreach {label name} {{Transient iterations} newton_iterations {Accepted timepoi
         puts "$name = $value"
     }
 }
+puts [format "block_seconds = %.1f" $block_seconds]
 puts [format "run_seconds = %.1f" $seconds]

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
      - A coarse-step trial decided once against the comparator threshold settles at 112 LSB plus the column offset, about 2.4 LSB rms, and an offset above 8 LSB leaves the fine window.
      - critical
      - A trial is the difference of two fine searches from one sampled level, so the threshold cancels. The pedestal trim keeps the offset on purpose.
-     - Not built yet. The calibration search and the model's calibration with planted offsets of -5, 0 and +5 LSB cover it once they exist.
+     - Sequencer bench in Icarus (``logic``), calibration with planted latch offsets of -5, 0 and +5 LSB at coarse-step scales of 0.9, 1.0 and 1.1: the found coarse trim agrees within one code across the offsets at each scale (109/110/109, 64/65/64 and 28/28/28), and the pedestal trim takes up the offset. The model's calibration under the same RTL gives one coarse code (61) for the three offsets (``tests/test_calibrate.tcl``). The trim search on transistors with a threshold shift planted on one latch input is not built yet.
    * - R2
      - Idle ci-cells with the whole node voltage across one inject switch leak 0.3 to 6 nA at ff, 70 C.
      - critical
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
    * - S1
      - A coarse-trim trial subtracts two whole-LSB fine codes, so about four trim codes look alike and a binary search ends at an edge of that band, up to 1 LSB off at every coarse boundary.
      - major
-     - Not built yet. The calibration search must spread its trials over 1 LSB with pedestal-trim dither and decide each bit from the sum of signed differences, and the model must run the same algorithm.
-     - Listed in ``signoff/pending`` with the calibration logic and the model.
+     - Each coarse-trim bit is decided from the sum of eight signed differences, and the trials shift the pedestal trim by -1, 0, +1 and +2 codes (about 0.4 LSB a code), so the sampled level moves across the LSB grid. The model's calibration is the same RTL.
+     - Sequencer bench in Icarus (``logic``): after calibration the coarse step lies between 112.00 and 112.39 LSB at planted scales of 0.9, 1.0 and 1.1.
    * - S2
      - After a long power-down in_dac has leaked towards a rail, and five reset cycles cannot slew the 4 pF of internal nodes back through a 0.5 uA tail, so the first code is wrong.
      - major
@@ -102,6 +102,16 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
      - critical
      - The select devices left the cells. Each weight has an inject gate that decodes inj, win and dn into one fire and one dump line, so dn drives nine gates, and the window is the reference-timed cell of C1.
      - ``column`` bench, row ``energy`` at tt, which prints the split by supply strap (preamplifier, latch, level shifters, window, ci-cells) and the bias lines.
+   * - C5
+     - Pull-ups 64, 32 and 16 fired together lift vb_pu from 0.60 to 0.89 V and deliver 0.9 % less charge than fired one at a time, which a coarse trial against a 112 LSB pull-up reference carries to all eight coarse boundaries as about 1 LSB of DNL.
+     - major
+     - The calibration fires the coarse cell and then the pull-ups 64, 32 and 16 in four separate cycles of each trial frame. The model carries the charge of pull-ups fired on one edge as a measured ratio of the groups 32+16+8 (the antipedestal) and 64+32+16.
+     - ``logic`` bench, which checks every calibration frame each half cycle, one pull-up a cycle. ``column`` bench, whose model run prints the group ratios at every corner. ``cidac`` bench, which prints the group 64+32+16 from the reset state (109.9 units at tt).
+   * - C6
+     - With the typical bias lines the unit charge at ss, -20 C is about 0.82 of tt's and the 489 mV input needs about 1200 codes, and a calibrated vb_pd cuts the xd floor margin against its 100 mV row.
+     - major
+     - The column and cidac benches set vb_pd and vb_pu at each corner from a bias run of the c-ciDAC, to a column LSB of 505 uV and pull-ups equal to pull-downs. The xd floor at ss is not fixed: with vb_pd at 1.163 V the lowest xd sits 111 mV below vb_pd.
+     - ``column`` bench at every corner and temperature end, which prints its lines, trims and codes. ``cidac`` bench at the calibrated lines: row ``cidac_xd_floor`` met at tt (134 mV) and ff (370 mV), missed at ss and listed in ``signoff/pending``.
    * - C8
      - The powerdown bench read 30 nA at tt from an operating point that had fallen back to a transient, and vb_pd drew about 1.1 nA in power-down at ff that the row did not count.
      - major

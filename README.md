@@ -110,10 +110,10 @@ Both commands build the netlists from the schematics and compile the RTL first. 
 | vdda, vssa, vddd, vssd | supply | | analog 1.65 to 1.95 V, logic 1.08 to 1.32 V; vdda reaches the column as five straps (preamplifier, latch, level shifters, inject window, ci-cells), one net on the chip |
 | clk | in | vddd | 1 MHz |
 | rst_n, pd | in | vddd | reset, which holds the column in its wake-up state (resets and auto-zero closed, preamplifier on); power-down |
-| mode[1:0] | in | vddd | 0 converts; calibrate and scan are not built yet |
-| start | in | vddd | begins a conversion |
+| mode[1:0] | in | vddd | 0 converts, 1 calibrates; scan is not built yet |
+| start | in | vddd | begins a conversion or a calibration |
 | code[9:0], code_valid | out | vddd | result, valid from cycle 28 until the next start |
-| busy, trim_flag | out | vddd | conversion running; a trim at 0 or 127 |
+| busy, trim_flag | out | vddd | conversion or calibration running; a trim at 0 or 127 |
 | row_rst, row_tx | out | vddd | pixel reset and transfer timing |
 
 ## Conversion
@@ -131,6 +131,32 @@ Both commands build the netlists from the schematics and compile the RTL first. 
 
 Inside a cycle, injections happen at the start of the clock-high half, inside a window of about 180 ns that the inject_window cell times from the tail reference on vbn, and the latch strobes at the falling edge, so every decision has about 300 ns of settling after the last charge has moved. The switch and amplifier enables leave the sequencer active low (sample_n, az_n, rst_cd_n, rst_u_n, rst_cs_n, en_amp_n), so a logic output at 0 closes the resets. The direction line dn follows the latch output combinationally, because a registered dn would change on the same edge as the injection. The first conversion after reset or power-down is preceded by 25 wake-up cycles with resets and auto-zero closed.
 
+## Calibration
+
+A start in mode 1 runs the search of both trims while the column line is held at vref, so that every frame converts a zero drop. The calibration takes 77 frames of 40 cycles (3080 cycles, 3105 after a power-down), with busy high throughout, and writes the trim registers and trim_flag at its end. Every frame runs the sampling, auto-zero, pedestal and coarse cycles of a conversion, and row_rst and row_tx stay low.
+
+| stage | frames | what decides each of the 7 bits, MSB first |
+|---|---|---|
+| pedestal trim | 21 | majority of 3 conversions of the zero drop with the trial code: a code at or above the dark-code target (8) keeps the bit |
+| coarse-step trim | 56 | sign of the sum of 8 signed differences B - A with the trial code |
+
+A coarse trial frame runs fine search A in cycles 19 to 27 as a conversion does, then fires the coarse cell down once (cycle 28) and the fine pull-ups 64, 32 and 16 in cycles 29, 30 and 31, one a cycle, because three pull-ups fired on one edge kick the vb_pu line and deliver less charge (109.9 units for 112 in the cidac bench at tt). Fine search B then takes steps of 16, 8, 4, 2, 1 and 1 LSB with a decision after each (cycles 32 to 38). The difference B - A is the coarse step's error in fine LSB, and the comparator threshold cancels in it. Across the 8 trials of a bit the pedestal trim is offset by -1, 0, +1 and +2 codes (about 0.4 LSB a code), so the sampled level moves across the LSB grid and the quantization of the two searches averages out. A sum below zero means a coarse step larger than 112 LSB and clears the bit. The pedestal trim keeps the column's offset on purpose, so the dark code sits at the target in every column.
+
+Power-down in a calibration drops it and leaves the trims at the codes of the interrupted frame, and starts are ignored until busy falls. code keeps the last conversion's result, and code_valid is low from the calibration start until the next conversion.
+
+## Model
+
+The real-number model (model/acacolumnsar_model.sv) is a charge model of the c-ciDAC and the comparator, driven by the same sequencer RTL in Icarus. in_dac, xc, xd and xu are the nodes of the capacitor network of the cidac_array schematic (unit counts of each series and node capacitor, 3.756 fF a unit, and the routing estimates). Every firing is a charge packet on its node, redistributed by charge conservation, and every closed switch holds its node. The comparator decides in_dac - in_sig - offset plus a seeded Gaussian noise draw. Each cell's charge comes from a step measured on the transistors at the corner and converted to charge through the same network: the pull-down and pull-up units, the coarse and pedestal cells at trim codes 0, 64 and 127 (interpolated quadratically between them), and the pull-up groups 32+16+8 and 64+32+16 fired on one edge. The offset is the shift that the sampling and auto-zero switches leave between in_dac and in_sig, and alpha is the ratio of in_sig to the column line.
+
+The column bench runs the model's calibration at each corner before the transistor run. Both block simulations run the column subcircuit itself, driven through the sequencer's output cells from scripted logic levels instead of the sequencer, so that every control reaches the cells through the column's own level shifters, headers and inject window:
+
+1. A bias run fires a 32-unit pull-down and pull-up at two settings of each bias line and interpolates vb_pd to a column LSB of 505 uV and vb_pu to the same step.
+2. A model run at those lines takes the conversion's front end through sampling, auto-zero and the xu lift, then fires the pedestal and coarse cells at codes 64, 0 and 127, the 32-unit cells and the two pull-up groups, and measures alpha with a 60 mV pixel step.
+3. The model, with those parameters, runs the sequencer's calibration, and converts the four nominal drops.
+4. The transistor column runs with those bias lines and the found trims as the sequencer's initial state.
+
+The model's comparator noise is the noise bench's preamplifier figure at tt (149 uV at the column), typed in, because benches share no results. The model carries no mismatch yet, and no dependence of a cell's charge on its node voltage.
+
 ## Files
 
 | folder | contents |
@@ -138,8 +164,10 @@ Inside a cycle, injections happen at the start of the clock-high half, inside a 
 | cells/ | the nine xschem leaf cells, each device with the reason for its size |
 | spice/ | the c-ciDAC, the inject gate, the comparator and the column as hand-written SPICE above the leaf cells |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number model of the column and the Icarus harness of its calibration |
 | benches/ | ngspice decks and the Tcl command benches |
-| scripts/ | measurement code (ngspice log reader, least-squares fit) |
+| scripts/ | measurement code (ngspice log reader, least-squares fit), the block simulations and the model's calibration run of the column bench, and the crossed-corner run |
+| crossed/ | the configuration of the crossed corners, which CI does not run |
 | tests/ | the project's tests; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review |

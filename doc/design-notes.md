@@ -79,6 +79,17 @@ Runs with trtol above 1, and every run at ss and tt, -20 C, stopped with "timest
 ### Inverter output cells stopped the run at a clock edge
 The sequencer's 32 output cells (sg13g2_buf_1) were replaced by sg13g2_inv_1 behind an inverted bridge, 64 devices fewer. With KLU, trtol 7 and chgtol 1e-15 that run at tt, 27 C stopped with "timestep too small" at the clock edge of 108.5 us ("trouble with node vddd"), where the inverters switch during the bridge's 1 ns ramp. The buffers stay, and every later run used them.
 
+## Calibration
+
+### The first aimed LSB came out 2 % small
+The bias run fires a 32-unit pull-down and pull-up at two settings of each line and interpolates to the aimed unit step, and the model run then measures every step at the chosen lines. In the first version the bias run held in_dac with a bench switch and loaded it with one input device, while the model run had the preamplifier and its auto-zero switch on in_dac. At tt, 27 C the unit step of the model run came out 466.7 uV against the 475.5 uV aimed at, and alpha read 0.970 against the 0.951 that had been assumed from the codes of the first column run. The model then put the 489 mV input at code 1022, one code from clipping. Both runs now load in_dac alike, the aim uses alpha 0.970, and the column LSB is aimed at 505 uV, which puts 500 mV at about code 998 and leaves room for the model's error against the transistors.
+
+### Block runs on ideal controls misread the column's steps
+The first block runs drove the c-ciDAC, its inject gates and the window cell from PWL sources through 2 kOhm, as the cidac bench does. With the trims and lines that the model found from them, the column at tt, 27 C converted 0, 163, 327 and 489 mV to 16, 327, 645 and 964 (fit 2.65 LSB, against 1.65 LSB with mid trims and the fixed lines), with the dark code 8 above the model's, and ff, 70 C read 3.71 LSB. A column run at the same lines that saved in_dac showed pull-up steps of about 525 uV a unit in the fine search and a coarse step of 56.1 mV at trim code 55, against 487 uV and about 54.8 mV in the block run, so the model's coarse step was about 5 % too large in fine steps. The same block runs on the column subcircuit, driven through its level shifters, headers and window, read 500.7 uV a pull-down unit, 510.5 uV a pull-up unit and 56.4 mV for the coarse step at code 64 (tt, 27 C), against 486.2, 487.4 and 55.9 from the ideal controls, so the control path accounts for most of the difference. The block runs now use the column subcircuit. The rest, pull-ups about 3 % larger in the column's fine search than in the block run, follows the node levels, because xu sits lower after the coarse steps, and is not in the model yet.
+
+### The xd floor at the calibrated lines
+The calibration raises vb_pd at ss, -20 C to hold the LSB, so every pull-down charge moves xd further, while the row holds the lowest xd 100 mV above vb_pd. With the calibrated lines the cidac bench at ss reads vb_pd 1.163 V, an xd swing of 598 mV (pedestal trim 127, eight coarse steps and every fine pull-down of a window) and the lowest xd 111 mV below vb_pd (single-corner run, 2026-12-20). The cascode's source ends near vb_pd minus its threshold, so the cell is still in saturation there, but the row is not met. A larger xd node capacitance lowers the swing a code, and belongs with the drawn array.
+
 ## Sequencer
 
 ### Every control at 0 left the column floating at the operating point
