@@ -19,8 +19,7 @@ set netlist [need SIGNOFF_NETLIST]
 set vdd [need SIGNOFF_VDD]
 
 if {[catch {
-    set steps [characterize::bias_run $folder $header $netlist $root $vdd]
-    set lines [characterize::bias_lines $steps $vdd]
+    set lines [characterize::lines $folder $header $netlist $root $vdd]
 } message]} {
     puts stderr "cidac: bias run failed: $message"
     exit 1

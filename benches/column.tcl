@@ -25,8 +25,7 @@ set vddd [need SIGNOFF_VDDD]
 # block simulations at this corner: the bias lines, then the model's parameters
 set started [clock milliseconds]
 if {[catch {
-    set steps [characterize::bias_run $folder $header $netlist $root $vdd]
-    set lines [characterize::bias_lines $steps $vdd]
+    set lines [characterize::lines $folder $header $netlist $root $vdd]
     set vb_pd [dict get $lines vb_pd]
     set vb_pu [dict get $lines vb_pu]
     set parameters [characterize::model_run $folder $header $netlist $root $vdd $vddd $vb_pd $vb_pu]

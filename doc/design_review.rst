@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3, and a reading of the first cut that converts at tt added C1 to C8. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3, a reading of the first cut that converts at tt added C1 to C8, and the crossed corners of supply, temperature and passives added X1 and X2. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -106,15 +106,24 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
      - Pull-ups 64, 32 and 16 fired together lift vb_pu from 0.60 to 0.89 V and deliver 0.9 % less charge than fired one at a time, which a coarse trial against a 112 LSB pull-up reference carries to all eight coarse boundaries as about 1 LSB of DNL.
      - major
      - The calibration fires the coarse cell and then the pull-ups 64, 32 and 16 in four separate cycles of each trial frame. The model carries the charge of pull-ups fired on one edge as a measured ratio of the groups 32+16+8 (the antipedestal) and 64+32+16.
-     - ``logic`` bench, which checks every calibration frame each half cycle, one pull-up a cycle. ``column`` bench, whose model run prints the group ratios at every corner. ``cidac`` bench, which prints the group 64+32+16 from the reset state (109.9 units at tt).
+     - ``logic`` bench, which checks every calibration frame each half cycle, one pull-up a cycle. ``column`` bench, whose model run prints the group ratios at every corner. ``cidac`` bench, which prints the group 64+32+16 from the reset state (109.6 units at tt).
    * - C6
      - With the typical bias lines the unit charge at ss, -20 C is about 0.82 of tt's and the 489 mV input needs about 1200 codes, and a calibrated vb_pd cuts the xd floor margin against its 100 mV row.
      - major
-     - The column and cidac benches set vb_pd and vb_pu at each corner from a bias run of the c-ciDAC, to a column LSB of 505 uV and pull-ups equal to pull-downs. The xd floor at ss is not fixed: with vb_pd at 1.163 V the lowest xd sits 111 mV below vb_pd.
-     - ``column`` bench at every corner and temperature end, which prints its lines, trims and codes. ``cidac`` bench at the calibrated lines: row ``cidac_xd_floor`` met at tt (134 mV) and ff (370 mV), missed at ss and listed in ``signoff/pending``.
+     - The column and cidac benches set vb_pd and vb_pu at each corner from a bias run of the column subcircuit, to a column LSB of 505 uV and pull-ups equal to pull-downs. A second bias run refines a line that lies outside the first run's settings. The xd floor at ss is not fixed: with vb_pd at 1.154 V the lowest xd sits 93 mV below vb_pd.
+     - ``column`` bench at every corner and temperature end, which prints its lines, trims and codes. ``cidac`` bench at the calibrated lines: row ``cidac_xd_floor`` met at tt (165 mV) and ff (370 mV), missed at ss and listed in ``signoff/pending`` (clean-clone run of 2026-12-20 at commit 404693b).
    * - C8
      - The powerdown bench read 30 nA at tt from an operating point that had fallen back to a transient, and vb_pd drew about 1.1 nA in power-down at ff that the row did not count.
      - major
      - Every simulation runs with the transient fallback turned off (``optran 1 1 1 0 0 0``), so such an operating point is an error. The powerdown bench starts from defined node levels and counts the current that each bias line sources into the column.
      - ``powerdown`` bench, row ``powerdown`` at ff, 70 C, with the current of each strap and bias line printed.
-
+   * - X1
+     - The eight coarse steps spread by 0.26 to 0.41 % at the four crossed corners (slow and cold at 1.95 V, fast and hot at 1.65 V, and each process with the other passives), as at the locked corners, against 0.25 %.
+     - major
+     - None yet. The later coarse steps shrink as xc falls; the row stands in ``signoff/pending`` with its attempts.
+     - ``make crossed`` (outside CI), cidac bench at the calibrated lines, 2026-12-20, schematic.
+   * - X2
+     - The lowest xd falls below its 100 mV margin over vb_pd at 1.65 V: 61.5 mV with fast transistors at 70 C, and -160 mV with slow transistors and fast passives at -20 C, where the calibration raises vb_pd to about 1.16 V to hold the LSB.
+     - major
+     - None yet. A lower swing a code on xd needs a larger xd node capacitance with larger fine cells, which belongs with the drawn array. The cascode stays in saturation, because its source ends near vb_pd less its threshold.
+     - ``make crossed`` (outside CI), cidac bench at the calibrated lines, 2026-12-20, schematic. Listed in ``signoff/pending`` with the same row at ss.

@@ -181,13 +181,16 @@ proc characterize::simulate {folder name} {
 }
 
 # Bias run: the unit step of each polarity, as a 32-unit firing, at two settings of each
-# line, after the xu lift with in_dac held at vcm by auto-zero
-proc characterize::bias_run {folder header netlist root vdd} {
+# line (vb_pd, and vb_pu as a drop from vdd), after the xu lift with in_dac held at vcm by
+# auto-zero
+proc characterize::bias_run {folder header netlist root vdd {pd_pair {}} {pu_pair {}} {name bias}} {
     variable vb_pd_pair
     variable vb_pu_pair
-    lassign $vb_pd_pair pd_a pd_b
-    lassign $vb_pu_pair pu_a pu_b
-    set deck [open [file join $folder bias.sp] w]
+    if {$pd_pair eq ""} { set pd_pair $vb_pd_pair }
+    if {$pu_pair eq ""} { set pu_pair $vb_pu_pair }
+    lassign $pd_pair pd_a pd_b
+    lassign $pu_pair pu_a pu_b
+    set deck [open [file join $folder $name.sp] w]
     write_head $deck "column unit steps at two settings of each bias line" $header $netlist $root
     set firings {{5 inj5 1} {6 inj5 0} {7 inj5 1} {8 inj5 0}}
     set waves [script $firings 4.0 4.5 20]
@@ -204,13 +207,13 @@ vb_pu vb_pu_s 0 [levels [list [expr {$vdd - $pu_a}] 6.6 [expr {$vdd - $pu_b}]]]"
     puts $deck ".endc\n.end"
     close $deck
 
-    set log [simulate $folder bias]
+    set log [simulate $folder $name]
     set v [spicelog::read_log $log {v4 v5 v6 v7 v8}]
     set pd_steps [list [expr {([dict get $v v4] - [dict get $v v5]) / 32.0}] \
                        [expr {([dict get $v v6] - [dict get $v v7]) / 32.0}]]
     set pu_steps [list [expr {([dict get $v v6] - [dict get $v v5]) / 32.0}] \
                        [expr {([dict get $v v8] - [dict get $v v7]) / 32.0}]]
-    return [dict create pd_steps $pd_steps pu_steps $pu_steps]
+    return [dict create pd_steps $pd_steps pu_steps $pu_steps pd_pair $pd_pair pu_pair $pu_pair]
 }
 
 # the bias lines that put the aimed unit step on in_dac and balance the pull-ups with it
@@ -219,20 +222,43 @@ proc characterize::bias_lines {steps vdd} {
     variable vb_pu_pair
     variable lsb_target
     variable alpha_guess
+    set pd_pair $vb_pd_pair
+    set pu_pair $vb_pu_pair
+    if {[dict exists $steps pd_pair]} { set pd_pair [dict get $steps pd_pair] }
+    if {[dict exists $steps pu_pair]} { set pu_pair [dict get $steps pu_pair] }
     set target [expr {$alpha_guess * $lsb_target}]
-    lassign $vb_pd_pair pd_a pd_b
+    lassign $pd_pair pd_a pd_b
     lassign [dict get $steps pd_steps] step_a step_b
     if {$step_b <= $step_a} {
         return -code error "the pull-down step does not grow with vb_pd ($step_a, $step_b V)"
     }
     set vb_pd [expr {$pd_a + ($target - $step_a) * ($pd_b - $pd_a) / ($step_b - $step_a)}]
-    lassign $vb_pu_pair pu_a pu_b
+    lassign $pu_pair pu_a pu_b
     lassign [dict get $steps pu_steps] step_a step_b
     if {($step_b - $step_a) / ($pu_b - $pu_a) <= 0} {
         return -code error "the pull-up step does not grow as vb_pu falls ($step_a, $step_b V)"
     }
     set drop [expr {$pu_a + ($target - $step_a) * ($pu_b - $pu_a) / ($step_b - $step_a)}]
-    return [dict create vb_pd $vb_pd vb_pu [expr {$vdd - $drop}]]
+    return [dict create vb_pd $vb_pd vb_pu [expr {$vdd - $drop}] drop $drop]
+}
+
+# The steps are not linear in the lines far from the two settings (at ff, 70 C the first
+# guess of vb_pu lies 77 mV beyond them and gave pull-ups 7 % short), so a guess outside
+# either pair is refined by a second bias run at 25 mV either side of both guesses.
+proc characterize::lines {folder header netlist root vdd} {
+    variable vb_pd_pair
+    variable vb_pu_pair
+    set lines [bias_lines [bias_run $folder $header $netlist $root $vdd] $vdd]
+    set vb_pd [dict get $lines vb_pd]
+    set drop [dict get $lines drop]
+    if {$vb_pd >= [tcl::mathfunc::min {*}$vb_pd_pair] && $vb_pd <= [tcl::mathfunc::max {*}$vb_pd_pair] &&
+        $drop >= [tcl::mathfunc::min {*}$vb_pu_pair] && $drop <= [tcl::mathfunc::max {*}$vb_pu_pair]} {
+        return $lines
+    }
+    set steps [bias_run $folder $header $netlist $root $vdd \
+                   [list [expr {$vb_pd - 0.025}] [expr {$vb_pd + 0.025}]] \
+                   [list [expr {$drop + 0.025}] [expr {$drop - 0.025}]] bias_refined]
+    return [bias_lines $steps $vdd]
 }
 
 # Model run at the chosen lines: the conversion's front end (sampling, auto-zero, node

@@ -24,68 +24,81 @@ acacolumnsar is one column of a 10-bit column-parallel charge-injection SAR ADC 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is extracted yet and the model does not exist yet. The limits are the specification's, or the project's own where the row says so. Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository, as `.ci/run` runs it, on 2026-12-20 (schematic). Everything that it did not meet is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic with estimated wire loads, except where a row says that it comes from the model. Nothing is extracted yet. The limits are the specification's, or the project's own where the row says so. Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository at commit 404693b, as `.ci/run` runs it, on 2026-12-20. Everything that it did not meet is listed in `signoff/pending` with its reason.
 
-The column converts four column-line drops at tt, 1.8 V, 27 C with trims at mid code and the fixed typical bias lines (vb_pd 1.045 V, vb_pu vdda - 1.2 V), after 20 us in power-down and the 25 wake-up cycles:
+At each corner the column bench first runs the bias and model runs, then the model's calibration, and then the transistor column with the lines and trims that it found. The column converts four column-line drops (0 to 98 % of full scale) after 20 us in power-down and the 25 wake-up cycles:
 
-| drop at the sampling instants | code |
-|---|---|
-| 0.0 mV | 2 |
-| 163.1 mV | 313 |
-| 326.9 mV | 630 |
-| 489.4 mV (98 % of full scale) | 942 |
+| corner | vb_pd | vb_pu | coarse trim | pedestal trim | codes (model) | codes (schematic) | fit |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.038 V | 0.596 V | 63 | 44 | 8, 332, 657, 979 | 11, 328, 648, 968 | 1.16 LSB |
+| tt, 1.8 V, -20 C | 1.103 V | 0.547 V | 61 | 44 | 8, 330, 653, 974 | 10, 329, 649, 969 | 1.12 LSB |
+| tt, 1.8 V, 70 C | 0.983 V | 0.649 V | 51 | 34 | 8, 337, 669, 998 | 12, 330, 657, 980 | 2.35 LSB |
+| ss, 1.65 V, -20 C | 1.154 V | 0.330 V | 79 | 56 | 8, 327, 647, 966 | 10, 324, 639, 948 | 0.72 LSB |
+| ss, 1.65 V, 70 C | 1.028 V | 0.425 V | 83 | 52 | 8, 330, 654, 975 | 12, 323, 636, 944 | 0.44 LSB |
+| ff, 1.95 V, -20 C | 1.044 V | 0.767 V | 45 | 36 | 8, 333, 659, 984 | 10, 332, 661, 987 | 2.17 LSB |
+| ff, 1.95 V, 70 C | 0.941 V | 0.877 V | 17 | 14 | 8, 348, 689, 1022 | 14, 348, 688, 1015 | 4.57 LSB |
 
-The largest distance of a code from their least-squares line is 1.65 LSB.
+The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. The schematic's codes are fitted against the drops that the bench measures at the sampling instants (at tt, 27 C: 0.0, 163.1, 326.9 and 489.4 mV). The fit is the largest distance of a code from the least-squares line. At ff, 70 C the bias run extrapolates both lines beyond its two settings, the model run then reads the pull-up unit 7 % below the pull-down unit, and the fit misses its 4 LSB (see `signoff/pending`).
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| fit_typical | within 2 LSB | 1.65 LSB | tt, 27 C | met |
-| fit_corners | within 4 LSB | 1.67 LSB at ff, -20 C; 2.04 LSB at ss, 70 C; 2.91 LSB at ff, 70 C; 2.97 LSB at tt, 70 C; 24.2 LSB at tt, -20 C and 90.4 LSB at ss, -20 C, where the full-scale code clips at 1023 with the typical bias lines | every corner, -20 and 70 C | not met, pending |
+| fit_typical | within 2 LSB | 1.16 LSB | tt, 27 C | met |
+| fit_corners | within 4 LSB | 0.44 to 2.35 LSB at six of the seven points; 4.57 LSB at ff, 70 C | every corner, -20 and 70 C | not met at ff, 70 C, pending |
 | droop | 488 uV | 233 uV (leakage into in_dac 8.5 pA, xc -1.0 pA, xd -7.4 pA, xu 8.1 pA) | ff, 70 C | met |
 | noise (estimate) | 250 uV | 200 uV tt, 177 uV ss, 228 uV ff | every corner | met |
-| energy | 80 pJ | 74.3 pJ | tt, 1.8 V, 27 C | met |
+| energy | 80 pJ | 74.2 pJ | tt, 1.8 V, 27 C | met |
 | powerdown | 10 nA | 1.00 nA (vdda 0.24 nA, vb_pd 0.58 nA, vb_pu 0.17 nA) | ff, 70 C | met |
-| dnl, inl | 0.6 LSB, 2 LSB | no model yet | | pending |
-| trim_search | 1 code | no trim search yet | | stretch, not built |
-| step_ratio | 2 % | no model yet (transistors: 112.8 LSB a coarse step at tt) | | pending |
+| dnl, inl | 0.6 LSB, 2 LSB | the model has no linearity records yet | | pending |
+| trim_search | 1 code | the trim search has not run on transistors yet | | stretch, not built |
+| step_ratio | 2 % | no agreement bench yet (the model calibrates the coarse step to 112 of its own fine steps) | | pending |
 | az_phase_margin | 50 deg | 89.8 deg worst | every corner | met |
 | preamp_bias | 0 mV | 130 mV | ss, 1.65 V, -20 C | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | met |
 | conversion_cycles | 40 | 28 from start to code_valid | Icarus | met |
 | route_violations, setup_slack, hold_slack | | no flow yet | | pending |
-| cidac_coarse_spread (project) | 0.25 % | 0.29 % tt, 0.28 % ss, 0.59 % ff | every corner | not met, pending |
-| cidac_coarse_trim_low and high (project) | -12 % and +12 % | -15.8 / +15.2 % tt, -14.2 / +13.8 % ss, -17.5 / +16.9 % ff | every corner | met |
-| cidac_pedestal (project) | 110 to 130 LSB | 119.3 tt, 110.6 ss, 127.8 ff | every corner | met |
-| cidac_pu_pd (project) | within 2 % | -0.05 % | tt | met |
-| cidac_xd_floor (project) | 100 mV | 148 mV tt, 145 mV ss, 132 mV ff | every corner | met |
+| cidac_coarse_spread (project) | 0.25 % | 0.28 % tt, 0.32 % ss, 0.36 % ff | every corner | not met, pending |
+| cidac_coarse_trim_low and high (project) | -12 % and +12 % | -15.7 / +15.2 % tt, -14.4 / +14.0 % ss, -17.3 / +16.6 % ff | every corner | met |
+| cidac_pedestal (project) | 110 to 130 LSB | 120.0 tt, 113.5 ss, 130.9 ff; 126.5 ff with the refined lines (single-corner run) | every corner | missed at ff in the clean-clone run, met with the refined lines |
+| cidac_pu_pd (project) | within 2 % | -1.37 % | tt | met |
+| cidac_xd_floor (project) | 100 mV | 165 mV tt, -93 mV ss, 370 mV ff | every corner | not met at ss, pending |
 | window_length (project) | 120 to 240 ns | 172 to 207 ns (174 tt -20 C, 202 tt 70 C, 183 ss -20 C, 207 ss 70 C, 172 ff -20 C, 201 ff 70 C) | every corner, -20 and 70 C | met |
 | window_strobe (project) | 3 taus | 2.63 at ss, 70 C (tau 109 ns); 3.11 to 4.83 elsewhere | every corner, -20 and 70 C | not met, pending |
 | level_shifter_flip (project) | 50 ns | 8.35 ns worst, 5.64 ns best | ss, -20 C, vdda 1.65 and 1.95 V, vddd 1.08 and 1.32 V | met |
 | sample_settle, sample_leak (project) | 1000 ns, 2000 fA | 503 ns ss, 10.4 fA ff | every corner | met |
 | comparator_trip (project) | 3 LSB | 1.20 LSB | tt | met |
 | comparator_recovery (project) | 0 | 0 wrong decisions | every corner | met |
+| matching_offset (project) | within 20 LSB | 1.10 to 2.45 LSB | tt, 10 mismatch samples | met |
+| matching_coarse (project) | 98.6 to 125.4 LSB | 112.8 to 114.8 LSB | tt, 10 mismatch samples | met |
+| matching_pedestal (project) | 100 to 140 LSB | 118.2 to 119.9 LSB | tt, 10 mismatch samples | met |
+| matching_pu_pd (project) | within 2 % | -1.77 to +1.21 % | tt, 10 mismatch samples | met |
 
 The noise row is an estimate from preamplifier .noise and both kT/C samples, because ngspice has no periodic noise analysis.
+
+The cidac bench runs at the bias lines of the column bench's bias run at each corner. The rows of the cidac and column benches were taken with the lines interpolated from one bias run. A second bias run now refines any line that lies outside the first run's two settings (see the design notes). That changes the lines at tt, -20 and 70 C, ss, -20 C and ff, 70 C, and the cidac bench at ss and ff, and those corners have not yet been through a clean-clone run with it.
+
+The matching bench runs ten fixed-seed mismatch samples at tt. It reads the threshold shift that the sampling and auto-zero switches leave, the pedestal and the coarse step at mid code, the pull-up 32 against the pull-down 32, and the unit cells. The unit cells' charge spreads by 1.5 % (pull-down) and 1.1 % (pull-up) of a fine step, one sigma over the ten samples, which the model's mismatch draws will take.
+
+The crossed corners of supply, temperature and passives, which CI does not run, are in doc/crossed-corners.md (`make crossed`).
 
 The energy of a conversion at tt splits by supply strap as follows (column bench, second conversion):
 
 | branch | pJ |
 |---|---|
 | preamplifier | 25.7 |
-| latch | 1.8 |
+| latch | 1.7 |
 | level shifters | 20.9 |
 | inject window | 8.3 |
-| ci-cells and inject gates | 15.3 |
-| bias lines | 2.5 |
-| total | 74.3 |
+| ci-cells and inject gates | 15.2 |
+| bias lines | 2.4 |
+| total | 74.2 |
 
 The preamplifier tail (0.5 uA for 29 cycles) and the level shifters dominate. The first cut's 116 pJ had 31 pJ in the starved-inverter window and 18 pJ in the dn lines, which loaded the select devices of every unit.
 
 ## Run time
 
-One column run (20 us in power-down, the wake-up and four conversions, 198.5 us of simulated time) took 61 to 70 min in the clean-clone run of 2026-12-20 (64 min at tt, 27 C), with the seven column runs and the other benches sharing eight cores, and the whole `.ci/run` took 92 min. That is more than the 15 min a run that the design review budgeted and the 30 min aimed at for CI, and both stand in `signoff/pending`. A run at tt, 27 C takes about 460 000 Newton iterations over 98 000 accepted timepoints, and each iteration evaluates about 780 PSP devices.
+The clean-clone run of 2026-12-20 at commit 404693b took 91 min for the whole `.ci/run` on eight cores, with the seven column runs sharing them with the other benches. A column run took 50 to 56 min for its transistor part (20 us in power-down, the wake-up and four conversions, 198.5 us of simulated time) and about 12 min for its bias and model runs. That is more than the 15 min a run that the design review budgeted, the 20 min asked of a column run and the 30 min aimed at for CI, and all stand in `signoff/pending`. A transistor run at tt, 27 C takes about 480 000 Newton iterations over 99 000 accepted timepoints, and each iteration evaluates about 780 PSP devices.
 
-The bench solves with KLU, because Sparse 1.3 factorizes about 60 times slower at -20 C, with trtol 7 (the bridges would lower it to 1), chgtol 1e-16, a 1 fS shunt on every node and a 100 ns step limit. Before this, the runs at tt and ss, -20 C stopped with "timestep too small" at a window's close, and so did every run with trtol above 1. Now every corner and temperature end finishes (see Column run in the design notes).
+The bench solves with KLU, because Sparse 1.3 factorizes about 60 times slower at -20 C, with trtol 7 (the bridges would lower it to 1), chgtol 1e-16, a 1 fS shunt on every node and a 100 ns step limit. Before this, the runs at tt and ss, -20 C stopped with "timestep too small" at a window's close, and so did every run with trtol above 1 (see Column run in the design notes).
 
 ## Getting started
 
@@ -140,7 +153,7 @@ A start in mode 1 runs the search of both trims while the column line is held at
 | pedestal trim | 21 | majority of 3 conversions of the zero drop with the trial code: a code at or above the dark-code target (8) keeps the bit |
 | coarse-step trim | 56 | sign of the sum of 8 signed differences B - A with the trial code |
 
-A coarse trial frame runs fine search A in cycles 19 to 27 as a conversion does, then fires the coarse cell down once (cycle 28) and the fine pull-ups 64, 32 and 16 in cycles 29, 30 and 31, one a cycle, because three pull-ups fired on one edge kick the vb_pu line and deliver less charge (109.9 units for 112 in the cidac bench at tt). Fine search B then takes steps of 16, 8, 4, 2, 1 and 1 LSB with a decision after each (cycles 32 to 38). The difference B - A is the coarse step's error in fine LSB, and the comparator threshold cancels in it. Across the 8 trials of a bit the pedestal trim is offset by -1, 0, +1 and +2 codes (about 0.4 LSB a code), so the sampled level moves across the LSB grid and the quantization of the two searches averages out. A sum below zero means a coarse step larger than 112 LSB and clears the bit. The pedestal trim keeps the column's offset on purpose, so the dark code sits at the target in every column.
+A coarse trial frame runs fine search A in cycles 19 to 27 as a conversion does, then fires the coarse cell down once (cycle 28) and the fine pull-ups 64, 32 and 16 in cycles 29, 30 and 31, one a cycle, because three pull-ups fired on one edge kick the vb_pu line and deliver less charge (109.6 units for 112 in the cidac bench at tt). Fine search B then takes steps of 16, 8, 4, 2, 1 and 1 LSB with a decision after each (cycles 32 to 38). The difference B - A is the coarse step's error in fine LSB, and the comparator threshold cancels in it. Across the 8 trials of a bit the pedestal trim is offset by -1, 0, +1 and +2 codes (about 0.4 LSB a code), so the sampled level moves across the LSB grid and the quantization of the two searches averages out. A sum below zero means a coarse step larger than 112 LSB and clears the bit. The pedestal trim keeps the column's offset on purpose, so the dark code sits at the target in every column.
 
 Power-down in a calibration drops it and leaves the trims at the codes of the interrupted frame, and starts are ignored until busy falls. code keeps the last conversion's result, and code_valid is low from the calibration start until the next conversion.
 
