@@ -38,12 +38,12 @@ At each corner the column bench first runs the bias and model runs, then the mod
 | ff, 1.95 V, -20 C | 1.044 V | 0.767 V | 45 | 36 | 8, 333, 659, 984 | 10, 332, 661, 987 | 2.17 LSB |
 | ff, 1.95 V, 70 C | 0.941 V | 0.877 V | 17 | 14 | 8, 348, 689, 1022 | 14, 348, 688, 1015 | 4.57 LSB |
 
-The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. The schematic's codes are fitted against the drops that the bench measures at the sampling instants (at tt, 27 C: 0.0, 163.1, 326.9 and 489.4 mV). The fit is the largest distance of a code from the least-squares line. At ff, 70 C the bias run extrapolates both lines beyond its two settings, the model run then reads the pull-up unit 7 % below the pull-down unit, and the fit misses its 4 LSB (see `signoff/pending`).
+The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. The schematic's codes are fitted against the drops that the bench measures at the sampling instants (at tt, 27 C: 0.0, 163.1, 326.9 and 489.4 mV). The fit is the largest distance of a code from the least-squares line. At ff, 70 C the bias run extrapolated both lines beyond its two settings, the model run then read the pull-up unit 7 % below the pull-down unit, and the fit missed its 4 LSB. With the second bias run that now refines such lines (vb_pd 0.922 V, vb_pu 0.860 V, trims 49 and 34) the column at ff, 70 C reads 1.94 LSB (codes 12, 327, 649, 974, single-corner run of 2026-12-20 after that commit).
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
 | fit_typical | within 2 LSB | 1.16 LSB | tt, 27 C | met |
-| fit_corners | within 4 LSB | 0.44 to 2.35 LSB at six of the seven points; 4.57 LSB at ff, 70 C | every corner, -20 and 70 C | not met at ff, 70 C, pending |
+| fit_corners | within 4 LSB | 0.44 to 2.35 LSB at six of the seven points; 4.57 LSB at ff, 70 C, 1.94 LSB there with the refined lines (single-corner run) | every corner, -20 and 70 C | met with the refined lines at ff, 70 C; the other refined corners not yet rerun |
 | droop | 488 uV | 233 uV (leakage into in_dac 8.5 pA, xc -1.0 pA, xd -7.4 pA, xu 8.1 pA) | ff, 70 C | met |
 | noise (estimate) | 250 uV | 200 uV tt, 177 uV ss, 228 uV ff | every corner | met |
 | energy | 80 pJ | 74.2 pJ | tt, 1.8 V, 27 C | met |

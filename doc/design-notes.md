@@ -88,7 +88,7 @@ The bias run fires a 32-unit pull-down and pull-up at two settings of each line 
 The first block runs drove the c-ciDAC, its inject gates and the window cell from PWL sources through 2 kOhm, as the cidac bench does. With the trims and lines that the model found from them, the column at tt, 27 C converted 0, 163, 327 and 489 mV to 16, 327, 645 and 964 (fit 2.65 LSB, against 1.65 LSB with mid trims and the fixed lines), with the dark code 8 above the model's, and ff, 70 C read 3.71 LSB. A column run at the same lines that saved in_dac showed pull-up steps of about 525 uV a unit in the fine search and a coarse step of 56.1 mV at trim code 55, against 487 uV and about 54.8 mV in the block run, so the model's coarse step was about 5 % too large in fine steps. The same block runs on the column subcircuit, driven through its level shifters, headers and window, read 500.7 uV a pull-down unit, 510.5 uV a pull-up unit and 56.4 mV for the coarse step at code 64 (tt, 27 C), against 486.2, 487.4 and 55.9 from the ideal controls, so the control path accounts for most of the difference. The block runs now use the column subcircuit. The rest, pull-ups about 3 % larger in the column's fine search than in the block run, follows the node levels, because xu sits lower after the coarse steps, and is not in the model yet.
 
 ### The bias lines were extrapolated at ff, 70 C
-The bias run interpolates each line between two settings (vb_pd 1.00 and 1.10 V, vb_pu 1.25 and 1.15 V below vdda). At ff, 70 C the lines lie outside them (vb_pd 0.941 V, vb_pu 1.073 V below vdda), and the steps are not linear that far out. At the extrapolated lines the model run read the pull-down unit at 506.1 uV and the pull-up unit at 469.8 uV, against the 489.9 uV aimed at. The column read 4.57 LSB from its line there, and the cidac bench read the pedestal at 130.9 LSB against its 130 LSB limit, because that bench's LSB is the mean of the two units (clean-clone run of 2026-12-20 at commit 404693b). A guess outside either pair is now refined by a second bias run at 25 mV either side of both guesses. At ff, 70 C that gives vb_pd 0.922 V and vb_pu 0.860 V, units of 487.0 and 487.9 uV, and a pedestal of 126.5 LSB in the cidac bench at ff (single-corner runs after that commit). Corners whose first guesses lie inside both pairs keep them, which in that run were tt, 27 C, ss, 70 C and ff, -20 C.
+The bias run interpolates each line between two settings (vb_pd 1.00 and 1.10 V, vb_pu 1.25 and 1.15 V below vdda). At ff, 70 C the lines lie outside them (vb_pd 0.941 V, vb_pu 1.073 V below vdda), and the steps are not linear that far out. At the extrapolated lines the model run read the pull-down unit at 506.1 uV and the pull-up unit at 469.8 uV, against the 489.9 uV aimed at. The column read 4.57 LSB from its line there, and the cidac bench read the pedestal at 130.9 LSB against its 130 LSB limit, because that bench's LSB is the mean of the two units (clean-clone run of 2026-12-20 at commit 404693b). A guess outside either pair is now refined by a second bias run at 25 mV either side of both guesses. At ff, 70 C that gives vb_pd 0.922 V and vb_pu 0.860 V, units of 487.0 and 487.9 uV, a pedestal of 126.5 LSB in the cidac bench at ff, and a fit of 1.94 LSB in the column at ff, 70 C (single-corner runs after that commit). Corners whose first guesses lie inside both pairs keep them, which in that run were tt, 27 C, ss, 70 C and ff, -20 C.
 
 ### The xd floor at the calibrated lines
 The calibration raises vb_pd at ss, -20 C to hold the LSB, so every pull-down charge moves xd further, while the row holds the lowest xd 100 mV above vb_pd. With the calibrated lines the cidac bench at ss reads vb_pd 1.154 V and the lowest xd 93 mV below vb_pd, with pedestal trim 127, eight coarse steps and every fine pull-down of a window (clean-clone run of 2026-12-20 at commit 404693b). The cascode's source ends near vb_pd minus its threshold, so the cell is still in saturation there, but the row is not met. The crossed corners at 1.65 V miss it as well. A lower swing a code on xd needs a larger xd node capacitance with larger fine cells, and belongs with the drawn array.
