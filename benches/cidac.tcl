@@ -32,6 +32,7 @@ set channel [open [file join $root benches cidac.sp] r]
 set text [read $channel]
 close $channel
 set body {}
+set lines_set 0
 foreach line [lrange [split $text \n] 1 end] {
     if {[regexp {^\.include spice/(\S+)$} $line -> file]} {
         set line ".include [file join $root spice $file]"
@@ -39,12 +40,18 @@ foreach line [lrange [split $text \n] 1 end] {
         continue
     } elseif {[regexp {^\.param vb_pd_line=} $line]} {
         set line [format ".param vb_pd_line=%.4f vb_pu_line=%.4f" $vb_pd $vb_pu]
+        incr lines_set
     }
     lappend body $line
     # an operating point that needs the transient fallback is an error
     if {$line eq ".control"} {
         lappend body "optran 1 1 1 0 0 0"
     }
+}
+# the deck must take the calibrated lines, never its own typical ones
+if {$lines_set != 1} {
+    puts stderr "cidac: benches/cidac.sp has $lines_set bias-line parameter lines, not one"
+    exit 1
 }
 set deck [open [file join $folder cidac.sp] w]
 puts $deck [lindex [split $text \n] 0]
@@ -61,6 +68,11 @@ set text [read $channel]
 close $channel
 if {[regexp -line {Transient op started|operating point could not be simulated} $text line]} {
     puts stderr "cidac: the operating point did not converge ($line)"
+    exit 1
+}
+# A failed measure keeps its old value inside the deck's loops, so any failure fails the bench.
+if {[regexp -line {^\s*\.?meas(?:ure)?\s.*\mfailed|^\s*Error:\s+measure} $text line]} {
+    puts stderr "cidac: a measure failed ($line)"
     exit 1
 }
 
