@@ -47,8 +47,20 @@ xdac in_dac xc xd xu c_fire_b c_dump_b p_fire_b p_dump_b
 + rst_cs rst_cs_b rst_cd_b rst_u tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6
 + vb_pd vb_pu vdda_dac_sw vssa cidac
 
+* window start after both reset edges: rst_cs_b releases the pull-up resets at once, but
+* rst_cs, which releases the 298 pull-down reset gates, waits for the shifter's weak latch
+* PMOS (7.3 ns at ss, 1.65 V, -20 C), and a cell that fires before its reset has opened
+* loses part of its charge into vssa
+xws_ip rst_cs_bb rst_cs_b vdda_win_sw vdda_win_sw sg13_hv_pmos w=0.6u l=0.45u
+xws_in rst_cs_bb rst_cs_b vssa vssa sg13_hv_nmos w=0.3u l=0.45u
+xws_p1 ws_mid rst_cs vdda_win_sw vdda_win_sw sg13_hv_pmos w=1u l=0.45u
+xws_p2 win_start rst_cs_bb ws_mid vdda_win_sw sg13_hv_pmos w=1u l=0.45u
+xws_n1 win_start rst_cs vssa vssa sg13_hv_nmos w=0.3u l=0.45u
+xws_n2 win_start rst_cs_bb vssa vssa sg13_hv_nmos w=0.3u l=0.45u
+xw_ws win_start vssa cparasitic c=2f
+
 * inject window, timed from the tail reference on vbn
-xwin rst_cs_b vbn win vdda_win_sw vssa inject_window
+xwin win_start vbn win vdda_win_sw vssa inject_window
 
 * inject gates, dn decoded per weight; a fine gate's fire output dumps the pull-up cell
 * and its dump output fires it, so the pull-up cell fires when dn is low
