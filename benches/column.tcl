@@ -7,6 +7,7 @@ source [file join $root scripts spicelog.tcl]
 source [file join $root scripts fit.tcl]
 source [file join $root scripts characterize.tcl]
 source [file join $root scripts calibrate.tcl]
+source [file join $root scripts replay.tcl]
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -216,6 +217,9 @@ optran 1 1 1 0 0 0
 save v(col) v(b_code_valid) v(b_code0) v(b_code1) v(b_code2) v(b_code3) v(b_code4) v(b_code5) v(b_code6) v(b_code7) v(b_code8) v(b_code9)
 + v(vdda) [join $meters] i(vb_pd) i(vb_pu) i(vcm) i(vbn) v(vb_pd_s) v(vb_pu_s) v(vcm_s) v(vbn_s)
 tran 100n [us $stop] 0 100n"
+# record of the sequencer's inputs and outputs for the replay
+puts $deck "eprvcd [concat $replay::input_names $replay::output_names] > events.vcd"
+file delete [file join $folder events.vcd]
 foreach branch $branches {
     puts $deck "let p_$branch = v(vdda)*i(vm_$branch)"
     puts $deck "meas tran e_$branch integ p_$branch from=[us $t1] to=[us $t2]"
@@ -300,3 +304,21 @@ foreach {label name} {{Transient iterations} newton_iterations {Accepted timepoi
 }
 puts [format "block_seconds = %.1f" $block_seconds]
 puts [format "run_seconds = %.1f" $seconds]
+
+# Replay of the sequencer from the recorded inputs. A d_cosim time reversal can make
+# Icarus take an input late, so every recorded output must agree with the replay.
+set replay_folder [file join $folder replay]
+set record [file join $folder events.vcd]
+set stop_ps [expr {round($stop * 1e6)}]
+if {[catch {replay::check $replay_folder $record $log $trim_coarse $trim_pedestal $stop_ps} replay]} {
+    puts stderr "column: replay failed: $replay"
+    exit 1
+}
+replay::report $replay
+if {[dict get $replay replay_mismatches] > 0} {
+    puts stderr "column: [dict get $replay replay_mismatches] sequencer output edges differ from the replay"
+    foreach line [lrange [dict get $replay details] 0 9] {
+        puts stderr "  $line"
+    }
+    exit 1
+}
