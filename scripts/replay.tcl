@@ -319,26 +319,50 @@ proc replay::check {folder record_path log trim_c trim_p stop_ps} {
             incr mismatches
             lappend details "$name starts at [dict get $record initial $name]"
         }
-        foreach {time value} $recorded {other_time other_value} $ours {
-            if {$time eq "" || $other_time eq ""} {
-                incr mismatches
-                if {$time eq ""} {
-                    lappend details [format "%s: replay has %s at %.4f us, record has no such edge" \
-                        $name $other_value [expr {$other_time / 1e6}]]
-                } else {
-                    lappend details [format "%s: record has %s at %.4f us, replay has no such edge" \
-                        $name $value [expr {$time / 1e6}]]
+        # Edges are taken in time order. Two edges of one value with no other edge of
+        # their lists between them are one edge, shifted. Any other edge is unmatched.
+        set count [expr {[llength $recorded] / 2}]
+        set other_count [expr {[llength $ours] / 2}]
+        set i 0
+        set j 0
+        while {$i < $count || $j < $other_count} {
+            if {$i < $count && $j < $other_count} {
+                lassign [lrange $recorded [expr {2 * $i}] [expr {2 * $i + 1}]] time value
+                lassign [lrange $ours [expr {2 * $j}] [expr {2 * $j + 1}]] other_time other_value
+                set next Inf
+                if {$i + 1 < $count} { set next [lindex $recorded [expr {2 * $i + 2}]] }
+                set other_next Inf
+                if {$j + 1 < $other_count} { set other_next [lindex $ours [expr {2 * $j + 2}]] }
+                if {$value eq $other_value && (($time <= $other_time && $next > $other_time)
+                        || ($other_time < $time && $other_next > $time))} {
+                    set shift [expr {abs($time - $other_time)}]
+                    if {$shift > $largest} {
+                        set largest $shift
+                    }
+                    if {$shift > $tolerance_ps} {
+                        incr mismatches
+                        lappend details [format "%s: record has %s at %.6f us, replay at %.6f us" \
+                            $name $value [expr {$time / 1e6}] [expr {$other_time / 1e6}]]
+                    }
+                    incr i
+                    incr j
+                    continue
                 }
-                continue
+                set record_first [expr {$time <= $other_time}]
+            } else {
+                set record_first [expr {$i < $count}]
             }
-            set shift [expr {abs($time - $other_time)}]
-            if {$value eq $other_value && $shift > $largest} {
-                set largest $shift
-            }
-            if {$value ne $other_value || $shift > $tolerance_ps} {
-                incr mismatches
-                lappend details [format "%s: record has %s at %.6f us, replay %s at %.6f us" \
-                    $name $value [expr {$time / 1e6}] $other_value [expr {$other_time / 1e6}]]
+            incr mismatches
+            if {$record_first} {
+                lassign [lrange $recorded [expr {2 * $i}] [expr {2 * $i + 1}]] time value
+                lappend details [format "%s: record has %s at %.6f us, replay has no such edge" \
+                    $name $value [expr {$time / 1e6}]]
+                incr i
+            } else {
+                lassign [lrange $ours [expr {2 * $j}] [expr {2 * $j + 1}]] other_time other_value
+                lappend details [format "%s: replay has %s at %.6f us, record has no such edge" \
+                    $name $other_value [expr {$other_time / 1e6}]]
+                incr j
             }
         }
     }
