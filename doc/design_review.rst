@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3, a reading of the first cut that converts at tt added C1 to C8, and the crossed corners of supply, temperature and passives added X1 and X2. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3, a reading of the first cut that converts at tt added C1 to C8, the crossed corners of supply, temperature and passives added X1 and X2, and a review of the column runs added D6. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,8 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
      - major
      - None yet. A lower swing a code on xd needs a larger xd node capacitance with larger fine cells, which belongs with the drawn array. The cascode stays in saturation, because its source ends near vb_pd less its threshold.
      - ``make crossed`` (outside CI), cidac bench at the calibrated lines, 2026-12-20, schematic. Listed in ``signoff/pending`` with the same row at ss.
+   * - D6
+     - The d_cosim shim printed "Error: time reversal (A->B) in Icarus Shim VPI" in the column runs at ff, 70 C (116.51 us) and tt, -20 C (53.51 us). ngspice had stepped back by up to 0.8 ns after Icarus had advanced, and Icarus cannot step back, so it takes the inputs of that interval late. The bench ignored the message, so a conversion could have run on a control sequence that the analog solution no longer supports.
+     - major
+     - The column deck records the sequencer's inputs and outputs as events after the transient (eprvcd), and the bench replays the sequencer RTL in Icarus from the recorded inputs alone, with the run's trims. Every one of the 32 control and 16 status outputs must take the same values, and each edge must lie within 1 ns of the replay's edge once the 1 ns output delay of d_cosim is added to it. A clean replay agrees within 2 ps. A late input moves the outputs of its instant together, by less than the 1 ns delay and ramp that the bridges stand in for gate delays with, while dependent control edges are half a clock cycle apart, and a late input that changes a value fails at any shift. The bench prints the number of reversal messages, the mismatching edges and the largest shift, and fails on any mismatch, on a missing or unreadable record and on a replay that cannot run.
+     - ``column`` bench at every corner. Replay tests (``tests/test_replay.tcl``): a recorded cosimulation of the wake-up and one conversion replays clean, a planted late, lost or flipped edge, a lost reset and other trims are caught, and a missing, empty, truncated or garbled record fails. The column bench's deck cut to its first conversion (78.5 us), with the bias lines and trims of the clean-clone run at commit 404693b, at tt, 27 C and tt, -20 C: no reversal message, 182 and 180 output edges, no mismatch and a largest shift of 2 ps in both, and the replay took under 0.1 s of CPU against about 1420 s for each run. Neither run met a reversal, so no run with a reversal message has been replayed yet.

@@ -15,12 +15,12 @@ namespace eval replay {
     # after the Icarus time of the change.
     variable cosim_delay_ps 1000
 
-    # A clean replay agrees within 2 ps (the record truncates times to 1 ps and the shim
-    # rounds ngspice's time to Icarus ticks). A shim that is behind takes an input late by
-    # up to the reversal, so larger shifts are real. Up to 1 ns is accepted, because that
-    # is below the 1 ns delay and ramp that the bridges stand in for gate delays with, and
-    # every control edge that depends on another is a half clock cycle from it. Any
-    # change of value fails whatever its time.
+    # A clean replay agrees within 2 ps, because the record truncates times to 1 ps and
+    # the shim rounds ngspice's time to Icarus ticks. A shim that is behind takes an input
+    # late by up to the reversal, and every output of that input moves with it. Shifts up
+    # to 1 ns are accepted. That is below the delay and ramp with which the bridges stand
+    # in for gate delays, and edges from different clock edges are half a cycle apart. A
+    # changed value fails at any shift.
     variable tolerance_ps 1000
 
     variable clock_period_ps 1000000
