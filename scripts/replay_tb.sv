@@ -1,7 +1,5 @@
 `timescale 1ps/1ps
 
-// Drives the d_cosim wrapper from a list of input events, one "time_ps din" line
-// each, and prints the outputs at the end of every time step in which they change.
 module replay_tb #(
   parameter logic [6:0] TRIM_C_INIT = 7'd64,
   parameter logic [6:0] TRIM_P_INIT = 7'd64
@@ -28,6 +26,7 @@ module replay_tb #(
     .status  (status)
   );
 
+  // outputs as they stand at the end of each time step
   always @(control or status)
     $strobe("out %0d %b %b", $time, control, status);
 
@@ -38,6 +37,7 @@ module replay_tb #(
     if (file == 0)
       $fatal(1, "cannot open %s", path);
 
+    // input events, one "time_ps din" line each
     line = 0;
     while (!$feof(file)) begin
       count = $fscanf(file, "%d %b\n", when, value);
