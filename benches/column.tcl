@@ -29,7 +29,8 @@ if {[catch {
     set lines [characterize::lines $folder $header $netlist $root $vdd]
     set vb_pd [dict get $lines vb_pd]
     set vb_pu [dict get $lines vb_pu]
-    set parameters [characterize::model_run $folder $header $netlist $root $vdd $vddd $vb_pd $vb_pu]
+    set band [characterize::measured_band [dict get $lines close_ns]]
+    set parameters [characterize::model_run $folder $header $netlist $root $vdd $vddd $vb_pd $vb_pu $band]
 } message]} {
     puts stderr "column: block simulation failed: $message"
     exit 1
@@ -198,20 +199,29 @@ xcol col dec vcm vbn vb_pd vb_pu
 + l_tp0 l_tp1 l_tp2 l_tp3 l_tp4 l_tp5 l_tp6 vdda_amp vdda_cmp vdda_ls vdda_win vdda_dac vddd 0 column
 "
 
+# breakpoints around the window's close in every cycle of a conversion that fires cells:
+# the xu lift, the pedestal, the coarse steps, the antipedestal and the fine steps
+set firing_cycles {2 3 8 10 11 12 13 14 15 16 17 18 20 21 22 23 24 25 26 27}
+set close_starts {}
+for {set j 0} {$j < $count} {incr j} {
+    foreach cycle $firing_cycles {
+        lappend close_starts [expr {$first + $j * $period + $cycle}]
+    }
+}
+puts $deck [characterize::close_points $close_starts $band]
+
 # measurements
 set meters {}
 foreach branch $branches { lappend meters i(vm_$branch) }
 set t1 [expr {$first + $period}]
 set t2 [expr {$t1 + $period}]
 # Sparse 1.3 factorizes about 60 times slower at -20 C, so the run solves with KLU. The
-# bridges lower trtol to 1. It goes back to 7 with chgtol 1e-16, so that the small logic
-# nodes still limit the step at each flip, because once Newton fails at a flip no smaller
-# step recovers. With KLU the operating point at tt, 70 C needs the 1 fS shunt.
+# bridges lower trtol to 1, and it goes back to 7. With KLU the operating point at tt,
+# 70 C needs the 1 fS shunt.
 puts $deck ".control
 set num_threads=1
 set xtrtol=7
 option klu
-option chgtol=1e-16
 option rshunt=1e15
 optran 1 1 1 0 0 0
 save v(col) v(b_code_valid) v(b_code0) v(b_code1) v(b_code2) v(b_code3) v(b_code4) v(b_code5) v(b_code6) v(b_code7) v(b_code8) v(b_code9)

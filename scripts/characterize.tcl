@@ -12,6 +12,9 @@ namespace eval characterize {
     # the two settings of each bias line that the first run interpolates between
     variable vb_pd_pair {1.00 1.10}
     variable vb_pu_pair {1.25 1.15}
+    # breakpoints around each inject window's close, ns after the rising edge: from just
+    # below to just above the 120 to 240 ns that the window_length row allows
+    variable close_band {110 250 5}
     variable control_names {sample_n az_n rst_cd_n rst_u_n rst_cs_n dn inj0 inj1 inj2 inj3 inj4 inj5 inj6
                             inj_c inj_p en_amp_n clk_cmp pd_a tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6}
 }
@@ -103,6 +106,11 @@ xcol col dec vcm vbn vb_pd vb_pu
         puts $deck "vb_$name b_$name 0 [dict get $waves $name]"
         puts $deck "xbuf_$name l_$name b_$name vddd 0 sg13g2_buf_1"
     }
+    if {[dict exists $waves close_starts]} {
+        set band {}
+        if {[dict exists $waves close_band]} { set band [dict get $waves close_band] }
+        puts $deck [close_points [dict get $waves close_starts] $band]
+    }
 }
 
 # logic waveforms of the common part of both runs: the conversion's resets and the xu
@@ -131,6 +139,7 @@ proc characterize::script {firings rst_cd_open az_open sample_open} {
         lappend dn [expr {$slot - 0.5}] [expr {$level ? "vddd" : 0}]
     }
     dict set waves rst_cs_n [pulses $open]
+    dict set waves close_starts [lmap interval $open {lindex $interval 0}]
     dict set waves dn [levels $dn]
     foreach line {inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj_c inj_p} {
         set intervals {}
@@ -151,17 +160,54 @@ proc characterize::write_head {deck title header netlist root} {
 .option vntol=1e-7"
 }
 
-# The column's solver settings (see the column bench): KLU, a small chgtol so that the
-# logic nodes limit the step before they flip, and a 1 fS shunt for the operating point.
+# A window closes after a long quiet stretch, when the step has grown to tens of ns, and a
+# step that crosses the close takes the detector, the inject gates and the cascode gates of
+# every firing cell through their transitions at once. When Newton fails there it never
+# recovers, because the kit's compiled models restart from the failed iterate. A breakpoint
+# every 5 ns over the window's allowed length keeps the steps near the close to about 2 ns,
+# which every corner passes with the default chgtol (design notes). starts are the rising
+# edges of the firing cycles, us.
+proc characterize::close_points {starts {band {}}} {
+    variable close_band
+    if {$band eq ""} { set band $close_band }
+    lassign $band from to spacing
+    set points {}
+    foreach start [lsort -real -unique $starts] {
+        for {set t $from} {$t <= $to} {incr t $spacing} {
+            lappend points [format "%.4fn 0" [expr {$start * 1000.0 + $t}]]
+        }
+    }
+    set text "vpace pace 0 pwl(0 0"
+    for {set i 0} {$i < [llength $points]} {incr i 8} {
+        append text "\n+ [join [lrange $points $i [expr {$i + 7}]]]"
+    }
+    return "$text)\nrpace pace 0 1k"
+}
+
+# Once the bias run has timed the window's close at this corner (50 % of win, ns after
+# the rising edge), the later runs narrow the breakpoints to 25 ns before the earliest
+# close and 20 ns after the latest, which covers the inject gates of the largest cells
+proc characterize::measured_band {close_ns} {
+    variable close_band
+    if {[llength $close_ns] == 0} {
+        return -code error "no window close was timed"
+    }
+    set spacing [lindex $close_band 2]
+    set from [expr {$spacing * int(floor(([tcl::mathfunc::min {*}$close_ns] - 25.0) / $spacing))}]
+    set to [expr {$spacing * int(ceil(([tcl::mathfunc::max {*}$close_ns] + 20.0) / $spacing))}]
+    return [list $from $to $spacing]
+}
+
+# The column's solver settings (see the column bench): KLU, a 1 fS shunt for the operating
+# point and the column run's 100 ns step limit
 proc characterize::control_head {deck saves stop} {
     puts $deck ".control
 set num_threads=1
 option klu
-option chgtol=1e-16
 option rshunt=1e15
 optran 1 1 1 0 0 0
 save $saves
-tran 2n [us $stop]"
+tran 2n [us $stop] 0 100n"
 }
 
 proc characterize::simulate {folder name} {
@@ -183,7 +229,7 @@ proc characterize::simulate {folder name} {
 # Bias run: the unit step of each polarity, as a 32-unit firing, at two settings of each
 # line (vb_pd, and vb_pu as a drop from vdd), after the xu lift with in_dac held at vcm by
 # auto-zero
-proc characterize::bias_run {folder header netlist root vdd {pd_pair {}} {pu_pair {}} {name bias}} {
+proc characterize::bias_run {folder header netlist root vdd {pd_pair {}} {pu_pair {}} {name bias} {band {}}} {
     variable vb_pd_pair
     variable vb_pu_pair
     if {$pd_pair eq ""} { set pd_pair $vb_pd_pair }
@@ -195,25 +241,31 @@ proc characterize::bias_run {folder header netlist root vdd {pd_pair {}} {pu_pai
     set firings {{5 inj5 1} {6 inj5 0} {7 inj5 1} {8 inj5 0}}
     set waves [script $firings 4.0 4.5 20]
     set waves [dict merge $waves [trim_waves tc {64}] [trim_waves tp {64}]]
+    if {$band ne ""} { dict set waves close_band $band }
     column_core $deck $waves $vdd
     puts $deck "
 vfd fd_s 0 {vdd-0.2}
 vb_pd vb_pd_s 0 [levels [list $pd_a 6.6 $pd_b]]
 vb_pu vb_pu_s 0 [levels [list [expr {$vdd - $pu_a}] 6.6 [expr {$vdd - $pu_b}]]]"
-    control_head $deck "v(xcol.in_dac)" 8.95
+    control_head $deck "v(xcol.in_dac) v(xcol.win)" 8.95
     foreach slot {4 5 6 7 8} {
         puts $deck "meas tran v$slot find v(xcol.in_dac) at=[us [expr {$slot + 0.95}]]"
+    }
+    foreach slot {5 6 7 8} {
+        puts $deck "meas tran close$slot when v(xcol.win)=[expr {$vdd / 2.0}] fall=1 from=[us $slot] to=[us [expr {$slot + 0.5}]]"
     }
     puts $deck ".endc\n.end"
     close $deck
 
     set log [simulate $folder $name]
-    set v [spicelog::read_log $log {v4 v5 v6 v7 v8}]
+    set v [spicelog::read_log $log {v4 v5 v6 v7 v8 close5 close6 close7 close8}]
+    set close_ns [lmap slot {5 6 7 8} { expr {([dict get $v close$slot] * 1e6 - $slot) * 1000.0} }]
     set pd_steps [list [expr {([dict get $v v4] - [dict get $v v5]) / 32.0}] \
                        [expr {([dict get $v v6] - [dict get $v v7]) / 32.0}]]
     set pu_steps [list [expr {([dict get $v v6] - [dict get $v v5]) / 32.0}] \
                        [expr {([dict get $v v8] - [dict get $v v7]) / 32.0}]]
-    return [dict create pd_steps $pd_steps pu_steps $pu_steps pd_pair $pd_pair pu_pair $pu_pair]
+    return [dict create pd_steps $pd_steps pu_steps $pu_steps pd_pair $pd_pair pu_pair $pu_pair \
+                close_ns $close_ns]
 }
 
 # the bias lines that put the aimed unit step on in_dac and balance the pull-ups with it
@@ -239,7 +291,9 @@ proc characterize::bias_lines {steps vdd} {
         return -code error "the pull-up step does not grow as vb_pu falls ($step_a, $step_b V)"
     }
     set drop [expr {$pu_a + ($target - $step_a) * ($pu_b - $pu_a) / ($step_b - $step_a)}]
-    return [dict create vb_pd $vb_pd vb_pu [expr {$vdd - $drop}] drop $drop]
+    set lines [dict create vb_pd $vb_pd vb_pu [expr {$vdd - $drop}] drop $drop]
+    if {[dict exists $steps close_ns]} { dict set lines close_ns [dict get $steps close_ns] }
+    return $lines
 }
 
 # The steps are not linear in the lines far from the two settings (at ff, 70 C the first
@@ -257,7 +311,8 @@ proc characterize::lines {folder header netlist root vdd} {
     }
     set steps [bias_run $folder $header $netlist $root $vdd \
                    [list [expr {$vb_pd - 0.025}] [expr {$vb_pd + 0.025}]] \
-                   [list [expr {$drop + 0.025}] [expr {$drop - 0.025}]] bias_refined]
+                   [list [expr {$drop + 0.025}] [expr {$drop - 0.025}]] bias_refined \
+                   [measured_band [dict get $lines close_ns]]]
     return [bias_lines $steps $vdd]
 }
 
@@ -265,7 +320,7 @@ proc characterize::lines {folder header netlist root vdd} {
 # resets and the xu lift), a 60 mV pixel step for alpha, then one firing a slot of the
 # pedestal and coarse cells at trim codes 64, 0 and 127, pull-down and pull-up 32, and the
 # pull-up groups 32+16+8 and 64+32+16 fired at one edge
-proc characterize::model_run {folder header netlist root vdd vddd vb_pd vb_pu} {
+proc characterize::model_run {folder header netlist root vdd vddd vb_pd vb_pu {band {}}} {
     set deck [open [file join $folder steps.sp] w]
     write_head $deck "column steps, offset and alpha for the model" $header $netlist $root
     set firings {
@@ -274,6 +329,7 @@ proc characterize::model_run {folder header netlist root vdd vddd vb_pd vb_pu} {
     }
     set waves [script $firings 5.0 5.5 6.0]
     set waves [dict merge $waves [trim_waves tc {64 12.6 0 14.6 127}] [trim_waves tp {64 12.6 0 14.6 127}]]
+    if {$band ne ""} { dict set waves close_band $band }
     column_core $deck $waves $vdd
     puts $deck "
 vfd fd_s 0 [levels [list [expr {$vdd - 0.2}] 6.7 [expr {$vdd - 0.26}]]]

@@ -36,4 +36,19 @@ harness::expect_error garbled_step {
     characterize::bias_lines {pd_steps {440e-6 abc} pu_steps {505e-6 425e-6}} 1.8
 } {}
 
+# Closes timed at 196.2 and 198.9 ns give breakpoints from 170 to 220 ns, 5 ns apart: 25 ns
+# before the earliest close and 20 ns after the latest, rounded outwards to the spacing
+harness::expect_equal band_known [characterize::measured_band {196.2 198.9}] {170 220 5}
+harness::expect_equal band_order [characterize::measured_band {198.9 196.2}] {170 220 5}
+harness::expect_equal band_one [characterize::measured_band {180.0}] {155 200 5}
+harness::expect_error band_empty {characterize::measured_band {}} {no window close}
+harness::expect_error band_garbled {characterize::measured_band {196.2 late}} {}
+
+# breakpoints at the band's times after each start (us), every start once, in order
+set text [characterize::close_points {3 2 2} {170 180 5}]
+set times [regexp -all -inline {[0-9.]+n} $text]
+harness::expect_equal points_times $times {2170.0000n 2175.0000n 2180.0000n 3170.0000n 3175.0000n 3180.0000n}
+harness::expect_equal points_source [lindex [split $text \n] 0] {vpace pace 0 pwl(0 0}
+harness::expect_equal points_default [llength [regexp -all -inline {[0-9.]+n} [characterize::close_points {1}]]] 29
+
 harness::finish
