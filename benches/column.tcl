@@ -178,18 +178,28 @@ puts $deck "aseq \[scan_en_d scan_in_d dec_d mode1_d mode0_d start_d pd_d rst_n_
 puts $deck "+ \[$outputs\] sequencer"
 puts $deck ".model sequencer d_cosim simulation=\"ivlng\" sim_args=\[\"./sequencer.vvp\"\]"
 
+# The output cells are inverters, so the bridge into each one inverts, and the status
+# lines that the bench reads keep a plain bridge.
 set analog {}
 set digital {}
-foreach name [concat $control_names {code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code_valid busy}] {
+foreach name $control_names {
     lappend digital ${name}_d
     lappend analog b_$name
 }
-puts $deck "abridge_out \[$digital\]\n+ \[$analog\] bridge_out"
-puts $deck ".model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)"
+puts $deck "abridge_control \[$digital\]\n+ \[$analog\] bridge_control"
+puts $deck ".model bridge_control dac_bridge(out_low={vddd} out_high=0 t_rise=1n t_fall=1n)"
+set analog {}
+set digital {}
+foreach name {code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code_valid busy} {
+    lappend digital ${name}_d
+    lappend analog b_$name
+}
+puts $deck "abridge_status \[$digital\]\n+ \[$analog\] bridge_status"
+puts $deck ".model bridge_status dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)"
 
 puts $deck "\n* the sequencer's output cells on vddd"
 foreach name $control_names {
-    puts $deck "xbuf_$name l_$name b_$name vddd 0 sg13g2_buf_1"
+    puts $deck "xout_$name l_$name b_$name vddd 0 sg13g2_inv_1"
 }
 
 puts $deck "
@@ -217,12 +227,15 @@ set t1 [expr {$first + $period}]
 set t2 [expr {$t1 + $period}]
 # Sparse 1.3 factorizes about 60 times slower at -20 C, so the run solves with KLU. The
 # bridges lower trtol to 1, and it goes back to 7. With KLU the operating point at tt,
-# 70 C needs the 1 fS shunt.
+# 70 C needs the 1 fS shunt. The run solves to reltol 1e-3, because its figures are codes,
+# and at the same lines and trims the codes at 1e-3 and at the sign-off's 1e-4 agree within
+# one (README, run time). The block runs read steps to 0.1 % for the model and keep 1e-4.
 puts $deck ".control
 set num_threads=1
 set xtrtol=7
 option klu
 option rshunt=1e15
+option reltol=1e-3
 optran 1 1 1 0 0 0
 save v(col) v(b_code_valid) v(b_code0) v(b_code1) v(b_code2) v(b_code3) v(b_code4) v(b_code5) v(b_code6) v(b_code7) v(b_code8) v(b_code9)
 + v(vdda) [join $meters] i(vb_pd) i(vb_pu) i(vcm) i(vbn) v(vb_pd_s) v(vb_pu_s) v(vcm_s) v(vbn_s)

@@ -54,6 +54,28 @@ proc characterize::levels {steps} {
     return "pwl($text)"
 }
 
+# the same waveform inverted, 0 for vddd and vddd for 0, to drive an inverting output cell
+proc characterize::complement {wave} {
+    if {$wave eq "0"} {
+        return "{vddd}"
+    }
+    if {![regexp {^pwl\((.*)\)$} $wave -> body]} {
+        return -code error "not a logic waveform: $wave"
+    }
+    set text {}
+    foreach {time value} $body {
+        if {$value eq "0"} {
+            set value "{vddd}"
+        } elseif {$value eq "vddd"} {
+            set value 0
+        } else {
+            return -code error "not a logic level: $value"
+        }
+        lappend text $time $value
+    }
+    return "pwl([join $text])"
+}
+
 # trim bits of a code sequence {code0 t1 code1 ...} as logic inputs
 proc characterize::trim_waves {prefix steps} {
     set waves [dict create]
@@ -103,8 +125,8 @@ xcol col dec vcm vbn vb_pd vb_pu
         if {![dict exists $waves $name]} {
             return -code error "no waveform for $name"
         }
-        puts $deck "vb_$name b_$name 0 [dict get $waves $name]"
-        puts $deck "xbuf_$name l_$name b_$name vddd 0 sg13g2_buf_1"
+        puts $deck "vb_$name b_$name 0 [complement [dict get $waves $name]]"
+        puts $deck "xout_$name l_$name b_$name vddd 0 sg13g2_inv_1"
     }
     if {[dict exists $waves close_starts]} {
         set band {}
