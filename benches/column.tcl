@@ -227,15 +227,12 @@ set t1 [expr {$first + $period}]
 set t2 [expr {$t1 + $period}]
 # Sparse 1.3 factorizes about 60 times slower at -20 C, so the run solves with KLU. The
 # bridges lower trtol to 1, and it goes back to 7. With KLU the operating point at tt,
-# 70 C needs the 1 fS shunt. The run solves to reltol 1e-3, because its figures are codes,
-# and at the same lines and trims the codes at 1e-3 and at the sign-off's 1e-4 agree within
-# one (README, run time). The block runs read steps to 0.1 % for the model and keep 1e-4.
+# 70 C needs the 1 fS shunt.
 puts $deck ".control
 set num_threads=1
 set xtrtol=7
 option klu
 option rshunt=1e15
-option reltol=1e-3
 optran 1 1 1 0 0 0
 save v(col) v(b_code_valid) v(b_code0) v(b_code1) v(b_code2) v(b_code3) v(b_code4) v(b_code5) v(b_code6) v(b_code7) v(b_code8) v(b_code9)
 + v(vdda) [join $meters] i(vb_pd) i(vb_pu) i(vcm) i(vbn) v(vb_pd_s) v(vb_pu_s) v(vcm_s) v(vbn_s)

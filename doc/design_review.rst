@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3, a reading of the first cut that converts at tt added C1 to C8, the crossed corners of supply, temperature and passives added X1 and X2, and a review of the column runs added D6. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3, a reading of the first cut that converts at tt added C1 to C8, the crossed corners of supply, temperature and passives added X1 and X2, and the review of the corner work added D1 to D6. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,11 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
      - major
      - None yet. A lower swing a code on xd needs a larger xd node capacitance with larger fine cells, which belongs with the drawn array. The cascode stays in saturation, because its source ends near vb_pd less its threshold.
      - ``make crossed`` (outside CI), cidac bench at the calibrated lines, 2026-12-20, schematic. Listed in ``signoff/pending`` with the same row at ss.
+   * - D2
+     - Every corner converged only with chgtol 1e-16, about 1,030 timepoints an injecting cycle against about 650 at 1e-15. At the default chgtol the run stopped at the first close of the xu lift, also with 10 and 20 ns step limits, and a column job took 76 to 95 min of CI.
+     - major
+     - The close comes after a quiet stretch, so the step that crosses it is 10 to 25 ns long, and a failed Newton step is never recovered because the kit's compiled models restart from the failed iterate. Smaller lifts, two detector designs, slow cascode gate pull-offs and larger decoupling were tried in the circuit and still stopped at the default chgtol (design notes). The block runs and the column run now place a breakpoint every 5 ns around each window close, from the close that the bias run times at the corner, and solve at the default chgtol. The column also lost 124 evaluated devices: the sequencer's output cells are inverters, and 26 shifters and two inject gates lost an output stage that no cell took.
+     - Column-subcircuit run of 40 firings at tt, ss, -20 C and ff, 70 C with the breakpoints (every earlier variant stopped). ``column`` bench at every corner, with timepoints, Newton iterations and CPU time printed; the README's run time gives the counts and codes before and after at tt, 27 C and ss, -20 C.
    * - D6
      - The d_cosim shim printed "Error: time reversal (A->B) in Icarus Shim VPI" in the column runs at ff, 70 C (116.51 us) and tt, -20 C (53.51 us). ngspice had stepped back by up to 0.8 ns after Icarus had advanced, and Icarus cannot step back, so it takes the inputs of that interval late. The bench ignored the message, so a conversion could have run on a control sequence that the analog solution no longer supports.
      - major

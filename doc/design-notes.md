@@ -19,6 +19,9 @@ ngspice applies an m on a subcircuit instance only to elements that carry no m o
 ### Reset and inject changed on the same clock edge
 The sequencer ends rst_cs on the rising edge at which an injection starts, because it has no earlier edge. A reset still on while the cascode opens would take charge from the node into vssa. A series device on inj in each cell's reset path was tried first, but in the column run it isolated the reset transistor just as that one opened, so its whole channel charge landed on cs. cs started each firing 137 mV below vssa, and the pull-down steps came out 35 % larger than the pull-up steps. The series device is gone. The column's inject window is derived from rst_cs_b, so it opens some nanoseconds after the resets have opened, and the reset transistors are the smallest devices (0.15/0.45 um). The pull-down and pull-up steps then agree within 1 % in the cidac bench, and the fine steps of the column run at tt lie between 0.405 and 0.419 mV a unit.
 
+### The window opened before the pull-down resets had released
+The window started from rst_cs_b, the fast output of the rst_cs level shifter, while the 298 pull-down reset gates hang on rst_cs, its slow output, which waits for the shifter's 0.3/2 um latch PMOS. With the real loads at ss, 1.65 V, -20 C, rst_cs_b crossed 50 % 1.8 ns after the input edge and rst_cs 7.3 ns after it, and a pull-down unit that fires before its reset has opened loses part of its charge into vssa. The window now starts from a nor of rst_cs and the inverse of rst_cs_b, so it opens only after both reset edges. At tt, 27 C and fixed lines and trims the column's codes moved by up to 7 codes at full scale with this change and the solver settings of the next section together (column probe runs, 2026-12-21).
+
 ### Coarse-to-fine ratio moved with the inject window
 With the coarse and pedestal cells scaled to their MIM alone, the shorter inject window made the coarse step 124 fine LSB instead of 112 (cidac bench at tt, 265 ns pulses), because their cs nodes also carry the trim banks and so charged more slowly than a fine unit. Both cells are now scaled with their whole cs node (52 and 119 units), so every cell has the same current for its capacitance, and the cidac bench reads 113 LSB for the coarse step and 119 LSB for the pedestal at tt.
 
@@ -74,10 +77,19 @@ The column's vdda is split into five straps (preamplifier, latch, level shifters
 At tt and ss, -20 C, the column run spent most of its time factorizing the matrix. In the column deck at ss, -20 C, the first 200 ns took 138 s, of which 112 s went into factorization (about 60 ms each, against about 1 ms at 27 C). KLU factorizes the same 200 ns in 0.9 s. The column bench now solves with KLU. At tt, 27 C, KLU took about 15 % more Newton iterations than Sparse for the same timepoints (the first 60 us). With KLU the operating point at tt, 70 C failed dynamic gmin, true gmin and source stepping, all of which Sparse had passed. A 1 fS shunt on every node (option rshunt) lets dynamic gmin stepping converge there. It draws about 1 fA at 1 V, well below the 1 to 9 pA that the droop bench reads on the DAC nodes at ff, 70 C, but its effect on the codes was not run separately, and the droop bench runs without it.
 
 ### A step across the window's close was never recovered
-Runs with trtol above 1, and every run at ss and tt, -20 C, stopped with "timestep too small" at the close of an inject window, most often the first close of the xu lift. The last accepted point always lay just before the detector's second inverter flips, with the first stage's output rising a few tenths of a volt per step. The step that crosses the flip takes a_b, win_b, win, nine inject gates and up to 127 cascode gates through their transitions at once, Newton fails, and every smaller step that follows fails as well, down to 1e-19 s. In the public ngspice source that was read (a stored copy, not checked against the installed ngspice 45 build), compiled (OSDI) devices such as the kit's PSP models take their voltages from the last iterate, so each retry starts from the failed one instead of a prediction. Looser Newton tolerances (reltol 1e-2, vntol 1e-4, abstol 1e-9), gmin 1e-9, a 1 nS shunt on every node, 100 Newton iterations, trapezoidal integration and a 100 pF capacitor on the bench supply all stopped at the same close. The same close also stopped a run with the sequencer's outputs replayed from sources and no XSPICE device, so the bridges are not the cause. A 20 fF MIM capacitor on a_b now spreads its fall over about 1 ns, and the column bench lowers chgtol, so that the small logic nodes limit the step before they flip. With chgtol 1e-15 C the run at ss, -20 C still stopped at the close of 50.67 us, and trtol 3 stopped at 65.68 us. The bench runs with chgtol 1e-16 C and trtol 7. The edge capacitor costs about 1.1 pJ a conversion (window strap 8.3 pJ against 7.2 pJ), and the final settings were not run without it, so whether chgtol 1e-16 alone would pass the close at ss, -20 C is not known. With chgtol 1e-15 and Sparse, trtol 7 gave codes at tt, 27 C within one code of the trtol 1 run (6, 315, 633 and 945 against 6, 316, 634 and 946, vb_pu at vdda - 1.22 V).
+Runs with trtol above 1, and every run at ss and tt, -20 C, stopped with "timestep too small" at the close of an inject window, most often the first close of the xu lift. The window closes about 200 ns after the rising edge, after a stretch in which little moves, so the step has grown to 10 to 25 ns when it reaches the close. A step that crosses the close takes the detector, the inject gates and the cascode gates of the firing cells through their transitions at once. When Newton fails on such a step it never recovers: every smaller retry fails as well, down to 1e-19 s, and the node that ngspice names is always the first node of the deck, which points to a solution that has become unusable everywhere. In the public ngspice source that was read (a stored copy, not checked against the installed ngspice 45 build), a compiled (OSDI) device takes its voltages from the last iterate and has no predictor, and the kit's PSP source has no limiting, so each retry starts from the failed iterate. Looser Newton tolerances, gmin 1e-9, a 1 nS shunt, 40 and 100 Newton iterations, trapezoidal integration, a 100 pF capacitor on the bench supply, Sparse in place of KLU and ideal capacitors in place of the kit's MIM cells all stopped at a close.
 
-### Inverter output cells stopped the run at a clock edge
-The sequencer's 32 output cells (sg13g2_buf_1) were replaced by sg13g2_inv_1 behind an inverted bridge, 64 devices fewer. With KLU, trtol 7 and chgtol 1e-15 that run at tt, 27 C stopped with "timestep too small" at the clock edge of 108.5 us ("trouble with node vddd"), where the inverters switch during the bridge's 1 ns ramp. The buffers stay, and every later run used them.
+Until this release the bench ran with chgtol 1e-16 C, so that the small logic nodes limited the step before they flipped, and a 20 fF capacitor on the detector node a_b. That costs about 1,030 timepoints an injecting cycle against about 450 at the default chgtol. With the default chgtol, block runs of the column subcircuit (PWL-driven, no XSPICE device) stopped at the first or second close at tt, ss and ff. The circuit changes tried against it were: a lift of 15 or 64 units in place of 127 (stopped at the first and second close), a detector whose output is a nor of the first inverter's output and the inverted start, with 1 fF and with 30 fF on that inverter's output (stopped at ff, 70 C and at every corner), cascode gate pull-offs 3 um long instead of 0.5 um, so that a gate cannot switch inside one short step (40 firings passed at tt, but a run stopped at 10.2 us at ff, 70 C and at 24.2 us at ss, -20 C), and 4 pF of decoupling on vb_pd, vb_pu and the ci-cell rail (stopped at ss, -20 C). A 5 ns step limit passed.
+
+The close lies within the 120 to 240 ns that the window_length row allows, so the column and block runs now place a breakpoint every 5 ns around it in every cycle that fires cells, and solve with the default chgtol. The bias run places them from 110 to 250 ns and times the close (50 % of win), and the model run and the transistor run then place them from 25 ns before the earliest close to 20 ns after the latest. Each breakpoint starts the integration again at first order with a short step, so no step near the close is longer than about 2 ns. A column-subcircuit run of 40 firings (lift, coarse, pedestal and every fine weight) passed with these breakpoints at tt, 27 C, ss, -20 C and ff, 70 C, where every earlier variant had stopped. The default chgtol and the breakpoints moved the codes of the column at tt, 27 C by at most one against chgtol 1e-16 at the same lines and trims (see the README's run time).
+
+The transistor run was also tried at reltol 1e-3, which takes 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9 codes against 1e-4 (965 against 974), so the bench keeps the sign-off's 1e-4.
+
+### Output cells of the sequencer
+The sequencer's 32 output cells were sg13g2_buf_1, because sg13g2_inv_1 behind an inverted bridge stopped the run at a clock edge (108.5 us, tt, 27 C, chgtol 1e-15). With the breakpoints around the window's close the inverters pass, and the benches now drive the shifters through sg13g2_inv_1 from an inverting bridge, which saves 64 devices that every Newton iteration evaluates.
+
+### Unused shifter outputs
+Twenty-six level shifters drove a second output that no cell takes (the inverse of every inject line, of the 14 trim bits, of clk_cmp, of pd_h and of rst_cd_b). Each carried two devices that switch with it and that every iteration evaluates. Those controls now use level_shifter_1, the same shifter with its non-inverting output only, and the coarse and pedestal cells, which have no pull-up partner, take an inject gate without the true outputs (inject_gate_pd). The column lost 60 of its 670 hv devices, and the level_shifter bench reads the single-output shifter's flip with the others (8.26 ns against 8.34 ns at ss, 1.65 V, 1.08 V).
 
 ## Calibration
 
