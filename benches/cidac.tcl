@@ -1,9 +1,11 @@
-# c-ciDAC bench at the bias lines that the calibration sets at this corner: the bias run
-# of the column bench, then benches/cidac.sp with those lines
+# c-ciDAC bench at the bias lines that the calibration sets at this corner. The cells fire
+# inside the column subcircuit, driven through the sequencer's output cells, the column's
+# level shifters, window and inject gates from scripted logic levels, as in the block runs.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spicelog.tcl]
 source [file join $root scripts characterize.tcl]
+source [file join $root scripts cidacbench.tcl]
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -13,80 +15,221 @@ proc need {name} {
     return $::env($name)
 }
 
+proc fail {message} {
+    puts stderr "cidac: $message"
+    exit 1
+}
+
 set folder [need SIGNOFF_DIR]
 set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set vdd [need SIGNOFF_VDD]
+set corner [need SIGNOFF_CORNER]
+
+# the window-delay comparison runs at the slow and fast corners, the line-impedance
+# sweep at the typical one
+set delay_corners {ss ff}
+set line_corners {tt}
 
 if {[catch {
     set lines [characterize::lines $folder $header $netlist $root $vdd]
 } message]} {
-    puts stderr "cidac: bias run failed: $message"
-    exit 1
+    fail "bias run failed: $message"
 }
 set vb_pd [dict get $lines vb_pd]
 set vb_pu [dict get $lines vb_pu]
 
-# the plain deck, with the kit, the cells and the calibrated lines
-set channel [open [file join $root benches cidac.sp] r]
-set text [read $channel]
-close $channel
-set body {}
-set lines_set 0
-foreach line [lrange [split $text \n] 1 end] {
-    if {[regexp {^\.include spice/(\S+)$} $line -> file]} {
-        set line ".include [file join $root spice $file]"
-    } elseif {[regexp {^\.param vdd=} $line]} {
-        continue
-    } elseif {[regexp {^\.param vb_pd_line=} $line]} {
-        set line [format ".param vb_pd_line=%.4f vb_pu_line=%.4f" $vb_pd $vb_pu]
-        incr lines_set
-    }
-    lappend body $line
-    # an operating point that needs the transient fallback is an error
-    if {$line eq ".control"} {
-        lappend body "optran 1 1 1 0 0 0"
+# firings {slot {inject lines} dn} after the xu lift of slots 2 and 3, and the main run's
+# resets (see scripts/cidacbench.tcl for the slots that each figure reads)
+set front {{5 inj0 1} {6 inj0 0} {7 inj5 1} {8 inj5 0}}
+set main {{11 {inj6 inj5 inj4} 0} {12 {inj5 inj4 inj3} 0}}
+for {set slot 13} {$slot <= 20} {incr slot 2} {
+    lappend main [list $slot inj0 1] [list [expr {$slot + 1}] inj0 0]
+}
+set slot 21
+foreach line {inj1 inj2 inj3 inj4 inj5 inj6} {
+    lappend main [list $slot $line 1] [list [expr {$slot + 1}] $line 0]
+    incr slot 2
+}
+foreach first {35 46 57} {
+    lappend main [list $first inj_p 1]
+    for {set slot [expr {$first + 1}]} {$slot <= $first + 8} {incr slot} {
+        lappend main [list $slot inj_c 1]
     }
 }
-# the deck must take the calibrated lines, never its own typical ones
-if {$lines_set != 1} {
-    puts stderr "cidac: benches/cidac.sp has $lines_set bias-line parameter lines, not one"
-    exit 1
-}
-set deck [open [file join $folder cidac.sp] w]
-puts $deck [lindex [split $text \n] 0]
-puts $deck ".include $header"
-puts $deck ".include $netlist"
-puts $deck [join $body \n]
-close $deck
+lappend main {66 {inj0 inj1 inj2 inj3 inj4 inj5} 1} {67 inj5 1} {68 inj0 1} {69 inj0 1}
+set main_waves [dict create \
+    rst_u_n [characterize::levels {0 1.5 vddd 9.0 0 9.5 vddd}] \
+    rst_cd_n [characterize::levels {0 4.0 vddd 9.0 0 10.0 vddd 33.0 0 34.0 vddd 44.0 0 45.0 vddd 55.0 0 56.0 vddd}] \
+    az_n [characterize::levels {0 4.5 vddd 9.0 0 10.5 vddd 33.0 0 34.5 vddd 44.0 0 45.5 vddd 55.0 0 56.5 vddd}]]
 
-set log [file join $folder cidac.log]
-cd $folder
-catch {exec ngspice -b cidac.sp > $log 2>@1}
-set channel [open $log r]
-set text [read $channel]
-close $channel
-if {[regexp -line {Transient op started|operating point could not be simulated} $text line]} {
-    puts stderr "cidac: the operating point did not converge ($line)"
-    exit 1
-}
-# A failed measure keeps its old value inside the deck's loops, so any failure fails the bench.
-if {[regexp -line {^\s*\.?meas(?:ure)?\s.*\mfailed|^\s*Error:\s+measure} $text line]} {
-    puts stderr "cidac: a measure failed ($line)"
-    exit 1
+# one deck: the column at this corner's lines, the pixel at its reset level and in_sig at vcm
+proc write_deck {name title spice_root firings codes stop measures {extra_waves {}} {saves {}}} {
+    global folder header netlist root vdd vb_pd vb_pu
+    set deck [open [file join $folder $name.sp] w]
+    characterize::write_head $deck $title $header $netlist $spice_root
+    puts $deck ".option reltol=1e-5"
+    set waves [characterize::script $firings 4.0 4.5 [expr {$stop + 1}]]
+    set waves [dict merge $waves [characterize::trim_waves tc $codes] \
+                   [characterize::trim_waves tp $codes] $extra_waves]
+    characterize::column_core $deck $waves $vdd
+    puts $deck "
+vfd fd_s 0 {vdd-0.2}
+vb_pd vb_pd_s 0 [format %.4f $vb_pd]
+vb_pu vb_pu_s 0 [format %.4f $vb_pu]"
+    characterize::control_head $deck "v(xcol.in_dac) v(xcol.xd) v(xcol.win) v(xcol.win_start) v(vb_pd) v(vb_pu) $saves" $stop
+    puts $deck [join $measures \n]
+    puts $deck ".endc\n.end"
+    close $deck
+
+    set path [file join $folder $name.sp]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text [cidacbench::limit_step $text 100n]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
-set names {xd_floor_margin_mv lsb_uv coarse_lsb coarse_spread_pct coarse_trim_low_pct coarse_trim_high_pct
-           pedestal_lsb pedestal_code_lsb pu_pd_error_pct pu_pd_unit_error_pct xd_swing_mv
-           pd1_units pd2_units pd4_units pd8_units pd16_units pd32_units pd64_units
-           pu1_units pu2_units pu4_units pu8_units pu16_units pu32_units pu64_units
-           lift112_units antipedestal56_units window_ns}
-if {[catch {spicelog::read_log $log $names} figures]} {
-    puts stderr "cidac: $figures"
-    exit 1
+proc slot_measures {first last {suffix ""}} {
+    set measures {}
+    for {set slot $first} {$slot <= $last} {incr slot} {
+        lappend measures "meas tran v$slot$suffix find v(xcol.in_dac) at=[characterize::us [expr {$slot + 0.95}]]"
+    }
+    return $measures
 }
+
+set idle_measures {
+    "meas tran vb_pd_idle find v(vb_pd) at=3.9u"
+    "meas tran vb_pu_idle find v(vb_pu) at=3.9u"
+}
+
+# Runs the deck and reads its figures. Any failed measure fails the bench, and the lines
+# measured in the deck must be the calibrated ones.
+proc run {name names} {
+    global folder vb_pd vb_pu
+    if {[catch {characterize::simulate $folder $name} log]} {
+        fail $log
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^\s*\.?meas(?:ure)?\s.*\mfailed|^\s*Error:\s+measure} $text line]} {
+        fail "$name: a measure failed ($line)"
+    }
+    if {[catch {spicelog::read_log $log [concat $names vb_pd_idle vb_pu_idle]} figures]} {
+        fail "$name: $figures"
+    }
+    foreach {line calibrated} [list vb_pd $vb_pd vb_pu $vb_pu] {
+        set measured [dict get $figures ${line}_idle]
+        if {abs($measured - $calibrated) > 1e-3} {
+            fail "$name: $line reads $measured V in the deck against the calibrated [format %.4f $calibrated] V"
+        }
+    }
+    return $figures
+}
+
+proc names {first last} {
+    set names {}
+    for {set slot $first} {$slot <= $last} {incr slot} {
+        lappend names v$slot
+    }
+    return $names
+}
+
+set half [expr {$vdd / 2.0}]
+write_deck cidac_main "c-ciDAC in the column at trim codes 64, 0 and 127" $root \
+    [concat $front $main] {64 44.0 0 55.0 127} 69.95 \
+    [concat [slot_measures 4 69] $idle_measures [list \
+         "meas tran window trig v(xcol.win) val=$half rise=1 td=12.9u targ v(xcol.win) val=$half fall=1 td=12.9u" \
+         "meas tran xd_reset find v(xcol.xd) at=55.9u" \
+         "meas tran xd_min min v(xcol.xd) from=56u to=69.95u"]] \
+    $main_waves
+set main_run [run cidac_main [concat [names 4 69] window xd_reset xd_min]]
+if {[catch {cidacbench::figures $main_run} figures]} {
+    fail $figures
+}
+
+# Window-delay comparison: the front again, in a copy of the column whose window start
+# passes through about 10 ns more of inverter, rhigh and MIM delay
+set extra {}
+if {$corner in $delay_corners} {
+    set late [file join $folder late spice]
+    file mkdir $late
+    foreach file {cidac comparator inject_gate} {
+        file copy -force [file join $root spice $file.spice] $late
+    }
+    set channel [open [file join $root spice column.spice] r]
+    set text [read $channel]
+    close $channel
+    set devices {
+* a further start delay of about 10 ns, for the cidac bench's comparison only
+xdl_ip dl_a win_start vdda_win_sw vdda_win_sw sg13_hv_pmos w=0.6u l=0.45u
+xdl_in dl_a win_start vssa vssa sg13_hv_nmos w=0.3u l=0.45u
+xdl_r dl_a dl_b vssa rhigh w=0.5u l=50u
+xdl_c dl_b vssa cap_cmim w=8u l=8u m=1
+xdl_op win_start_late dl_b vdda_win_sw vdda_win_sw sg13_hv_pmos w=0.6u l=0.45u
+xdl_on win_start_late dl_b vssa vssa sg13_hv_nmos w=0.3u l=0.45u
+xw_wsl win_start_late vssa cparasitic c=2f}
+    if {[catch {cidacbench::delayed_window $text $devices} text]} {
+        fail $text
+    }
+    set channel [open [file join $late column.spice] w]
+    puts $channel $text
+    close $channel
+    write_deck cidac_late "c-ciDAC front with the window start delayed further" [file join $folder late] \
+        $front 64 8.95 \
+        [concat [slot_measures 4 8] $idle_measures \
+             [list "meas tran start_delay trig v(xcol.win_start) val=$half rise=1 td=4.9u targ v(xcol.win_start_late) val=$half rise=1 td=4.9u"]] \
+        {} v(xcol.win_start_late)
+    set delayed [run cidac_late [concat [names 4 8] start_delay]]
+    if {[catch {cidacbench::front_shift $main_run $delayed} shift]} {
+        fail $shift
+    }
+    lappend extra window_start_delay_ns [expr {1e9 * [dict get $delayed start_delay]}] \
+        window_delay_shift_pct $shift
+}
+
+# Line-impedance sweep: pull-down and pull-up 1, 32 and 64 at 10, 1 and 100 kOhm of
+# source impedance on both lines, with the column's own decoupling
+if {$corner in $line_corners} {
+    set impedances {r10k 10k r1k 1k r100k 100k}
+    set firings {{5 inj0 1} {6 inj0 0} {7 inj5 1} {8 inj5 0} {9 inj6 1} {10 inj6 0}}
+    set measures {}
+    set names {}
+    set first 1
+    foreach {suffix resistance} $impedances {
+        if {!$first} {
+            lappend measures "alter rb_pd resistance = $resistance" "alter rb_pu resistance = $resistance" \
+                "tran 2n 10.95u 0 100n"
+        }
+        set first 0
+        lappend measures {*}[slot_measures 4 10 _$suffix]
+        lappend names {*}[lmap name [names 4 10] {string cat $name _$suffix}]
+    }
+    write_deck cidac_line "c-ciDAC weights 1, 32 and 64 at three bias-line impedances" $root \
+        $firings 64 10.95 [concat $measures $idle_measures]
+    set sweep [run cidac_line $names]
+    foreach {suffix resistance} $impedances {
+        set run [dict create]
+        foreach name [names 4 10] {
+            dict set run $name [dict get $sweep ${name}_$suffix]
+        }
+        if {[catch {cidacbench::line_weights $run} weights]} {
+            fail $weights
+        }
+        dict for {name value} $weights {
+            lappend extra ${name}_$suffix $value
+        }
+    }
+}
+
 puts [format "vb_pd_v = %.4f" $vb_pd]
 puts [format "vb_pu_v = %.4f" $vb_pu]
-foreach name $names {
-    puts [format "%s = %.6g" $name [dict get $figures $name]]
+dict for {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}
+foreach {name value} $extra {
+    puts [format "%s = %.6g" $name $value]
 }
