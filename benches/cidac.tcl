@@ -26,9 +26,10 @@ set netlist [need SIGNOFF_NETLIST]
 set vdd [need SIGNOFF_VDD]
 set corner [need SIGNOFF_CORNER]
 
-# the window-delay comparison runs at the slow and fast corners, the line-impedance
-# sweep at the typical one
-set delay_corners {ss ff}
+# The window-delay comparison runs at the slow and fast corners, the line-impedance sweep
+# at the typical one. The rhigh of the delay is sized for about 10 ns at each corner
+# (11.5 ns at ss, -20 C and 10.3 ns at ff, 70 C in a deck of the delay alone).
+set delay_resistors {ss 23u ff 56u}
 set line_corners {tt}
 
 if {[catch {
@@ -154,7 +155,7 @@ if {[catch {cidacbench::figures $main_run} figures]} {
 # Window-delay comparison: the front again, in a copy of the column whose window start
 # passes through about 10 ns more of inverter, rhigh and MIM delay
 set extra {}
-if {$corner in $delay_corners} {
+if {[dict exists $delay_resistors $corner]} {
     set late [file join $folder late spice]
     file mkdir $late
     foreach file {cidac comparator inject_gate} {
@@ -163,15 +164,15 @@ if {$corner in $delay_corners} {
     set channel [open [file join $root spice column.spice] r]
     set text [read $channel]
     close $channel
-    set devices {
+    set devices "
 * a further start delay of about 10 ns, for the cidac bench's comparison only
 xdl_ip dl_a win_start vdda_win_sw vdda_win_sw sg13_hv_pmos w=0.6u l=0.45u
 xdl_in dl_a win_start vssa vssa sg13_hv_nmos w=0.3u l=0.45u
-xdl_r dl_a dl_b vssa rhigh w=0.5u l=50u
+xdl_r dl_a dl_b vssa rhigh w=0.5u l=[dict get $delay_resistors $corner]
 xdl_c dl_b vssa cap_cmim w=8u l=8u m=1
 xdl_op win_start_late dl_b vdda_win_sw vdda_win_sw sg13_hv_pmos w=0.6u l=0.45u
 xdl_on win_start_late dl_b vssa vssa sg13_hv_nmos w=0.3u l=0.45u
-xw_wsl win_start_late vssa cparasitic c=2f}
+xw_wsl win_start_late vssa cparasitic c=2f"
     if {[catch {cidacbench::delayed_window $text $devices} text]} {
         fail $text
     }
