@@ -93,10 +93,12 @@ vb_pu vb_pu_s 0 [format %.4f $vb_pu]"
     close $channel
 }
 
+# A measure prints seven digits, which is 1 uV on in_dac and 0.2 % of a unit step, so
+# in_dac is read against its level before the first firing.
 proc slot_measures {first last {suffix ""}} {
-    set measures {}
+    set measures [list "meas tran dac_ref find v(xcol.in_dac) at=3.9u" "let dac = v(xcol.in_dac) - dac_ref"]
     for {set slot $first} {$slot <= $last} {incr slot} {
-        lappend measures "meas tran v$slot$suffix find v(xcol.in_dac) at=[characterize::us [expr {$slot + 0.95}]]"
+        lappend measures "meas tran v$slot$suffix find dac at=[characterize::us [expr {$slot + 0.95}]]"
     }
     return $measures
 }
@@ -192,29 +194,27 @@ xw_wsl win_start_late vssa cparasitic c=2f"
         window_delay_shift_pct $shift
 }
 
-# Line-impedance sweep: pull-down and pull-up 1, 32 and 64 at 10, 1 and 100 kOhm of
-# source impedance on both lines, with the column's own decoupling
+# Line-impedance sweep: pull-down and pull-up 1 and 64 at 10, 1 and 100 kOhm of source
+# impedance on both lines, with the column's own decoupling
 if {$corner in $line_corners} {
     set impedances {r10k 10k r1k 1k r100k 100k}
-    set firings {{5 inj0 1} {6 inj0 0} {7 inj5 1} {8 inj5 0} {9 inj6 1} {10 inj6 0}}
+    set firings {{5 inj0 1} {6 inj0 0} {7 inj6 1} {8 inj6 0}}
     set measures {}
     set names {}
-    set first 1
     foreach {suffix resistance} $impedances {
-        if {!$first} {
+        if {$suffix ne "r10k"} {
             lappend measures "alter rb_pd resistance = $resistance" "alter rb_pu resistance = $resistance" \
-                "tran 2n 10.95u 0 100n"
+                "tran 2n 8.95u 0 100n"
         }
-        set first 0
-        lappend measures {*}[slot_measures 4 10 _$suffix]
-        lappend names {*}[lmap name [names 4 10] {string cat $name _$suffix}]
+        lappend measures {*}[slot_measures 4 8 _$suffix]
+        lappend names {*}[lmap name [names 4 8] {string cat $name _$suffix}]
     }
-    write_deck cidac_line "c-ciDAC weights 1, 32 and 64 at three bias-line impedances" $root \
-        $firings 64 10.95 [concat $measures $idle_measures]
+    write_deck cidac_line "c-ciDAC units and 64 cells at three bias-line impedances" $root \
+        $firings 64 8.95 [concat $measures $idle_measures]
     set sweep [run cidac_line $names]
     foreach {suffix resistance} $impedances {
         set run [dict create]
-        foreach name [names 4 10] {
+        foreach name [names 4 8] {
             dict set run $name [dict get $sweep ${name}_$suffix]
         }
         if {[catch {cidacbench::line_weights $run} weights]} {

@@ -144,16 +144,15 @@ proc cidacbench::front_shift {reference other} {
     return $worst
 }
 
-# the line-impedance runs fire pull-down and pull-up 1, 32 and 64 in slots 5 to 10
+# the line-impedance runs fire pull-down and pull-up units in slots 5 and 6 and the 64
+# cells in slots 7 and 8
 proc cidacbench::line_weights {run} {
     set pd_unit [down $run 5]
     set pu_unit [up $run 6]
     if {$pd_unit <= 0 || $pu_unit <= 0} {
         return -code error "a unit step is not positive (pull-down $pd_unit V, pull-up $pu_unit V)"
     }
-    return [dict create \
-        pd32_units [expr {[down $run 7] / $pd_unit}] pu32_units [expr {[up $run 8] / $pu_unit}] \
-        pd64_units [expr {[down $run 9] / $pd_unit}] pu64_units [expr {[up $run 10] / $pu_unit}]]
+    return [dict create pd64_units [expr {[down $run 7] / $pd_unit}] pu64_units [expr {[up $run 8] / $pu_unit}]]
 }
 
 # The shared control head ends with a tran that has no step limit, which caps the step at

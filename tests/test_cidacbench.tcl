@@ -73,11 +73,10 @@ harness::expect_near shift_reversed [cidacbench::front_shift $unit_moved $front]
 harness::expect_near shift_pull_up [cidacbench::front_shift $front {v4 1.0 v5 0.9995 v6 1.0000005 v7 0.984 v8 1.0}] 0.1 1e-4
 
 # line-impedance weights
-set weights [cidacbench::line_weights {v4 1.0 v5 0.9995 v6 1.0 v7 0.984 v8 1.0 v9 0.968 v10 1.0005}]
-harness::expect_near line_pd32 [dict get $weights pd32_units] 32 1e-6
-harness::expect_near line_pu32 [dict get $weights pu32_units] 32 1e-6
+set weights [cidacbench::line_weights {v4 1.0 v5 0.9995 v6 1.0 v7 0.968 v8 1.0005}]
 harness::expect_near line_pd64 [dict get $weights pd64_units] 64 1e-6
 harness::expect_near line_pu64 [dict get $weights pu64_units] 65 1e-6
+harness::expect_error line_unit_not_positive {cidacbench::line_weights {v4 1.0 v5 1.0 v6 1.0 v7 0.968 v8 1.0}} {unit step is not positive}
 
 # step limit on the one plain tran line
 set head "save v(x)\ntran 2n 8.9500u\nmeas tran v4 find v(x) at=4.95u\n"
