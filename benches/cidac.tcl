@@ -58,14 +58,46 @@ foreach first {35 46 57} {
         lappend main [list $slot inj_c 1]
     }
 }
-lappend main {66 {inj0 inj1 inj2 inj3 inj4 inj5} 1} {67 inj5 1} {68 inj0 1} {69 inj0 1}
-set main_waves [dict create \
-    rst_u_n [characterize::levels {0 1.5 vddd 9.0 0 9.5 vddd}] \
-    rst_cd_n [characterize::levels {0 4.0 vddd 9.0 0 10.0 vddd 33.0 0 34.0 vddd 44.0 0 45.0 vddd 55.0 0 56.0 vddd}] \
-    az_n [characterize::levels {0 4.5 vddd 9.0 0 10.5 vddd 33.0 0 34.5 vddd 44.0 0 45.5 vddd 55.0 0 56.5 vddd}]]
+lappend main {66 {inj0 inj1 inj2 inj3 inj4 inj5} 1} {67 {inj5 inj1} 1}
+set rst_u {0 1.5 vddd 9.0 0 9.5 vddd}
+set rst_cd {0 4.0 vddd 9.0 0 10.0 vddd 33.0 0 34.0 vddd 44.0 0 45.0 vddd 55.0 0 56.0 vddd}
+set az {0 4.5 vddd 9.0 0 10.5 vddd 33.0 0 34.5 vddd 44.0 0 45.5 vddd 55.0 0 56.5 vddd}
+set stop 67.95
+
+# Line-impedance sweep at tt: after a reset of every node, the units and the 64 cells
+# at 10, 1 and 100 kOhm of source impedance on both lines, with the column's own decoupling
+set line_sections {}
+set line_network {}
+if {$corner in $line_corners} {
+    set line_sections {r10k 70 r1k 76 r100k 82}
+    foreach {suffix first} $line_sections {
+        lappend main [list $first inj0 1] [list [expr {$first + 1}] inj0 0] \
+            [list [expr {$first + 2}] inj6 1] [list [expr {$first + 3}] inj6 0]
+        set reset [expr {$first - 2}]
+        lappend rst_u $reset 0 [expr {$reset + 0.5}] vddd
+        lappend rst_cd $reset 0 [expr {$reset + 1.0}] vddd
+        lappend az $reset 0 [expr {$reset + 1.5}] vddd
+    }
+    set stop 85.95
+    # 90 kOhm in series with the 10 kOhm line, shorted except at 100 kOhm, and 1.111 kOhm
+    # beside it at 1 kOhm; the switches change in the resets
+    foreach line {vb_pd vb_pu} {
+        append line_network "
+rslow_$line ${line}_src ${line}_s 90k
+sslow_$line ${line}_src ${line}_s short 0 line_switch
+rfast_$line ${line}_src fast_$line 1.1111k
+sfast_$line fast_$line $line fast 0 line_switch"
+    }
+    append line_network "
+vshort short 0 [characterize::levels {1 80.0 0}]
+vfast fast 0 [characterize::levels {0 74.0 1 80.0 0}]
+.model line_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e14"
+}
+set main_waves [dict create rst_u_n [characterize::levels $rst_u] rst_cd_n [characterize::levels $rst_cd] \
+                    az_n [characterize::levels $az]]
 
 # one deck: the column at this corner's lines, the pixel at its reset level and in_sig at vcm
-proc write_deck {name title spice_root firings codes stop measures {extra_waves {}} {saves {}}} {
+proc write_deck {name title spice_root firings codes stop measures {extra_waves {}} {saves {}} {network {}}} {
     global folder header netlist root vdd vb_pd vb_pu
     set deck [open [file join $folder $name.sp] w]
     characterize::write_head $deck $title $header $netlist $spice_root
@@ -74,10 +106,11 @@ proc write_deck {name title spice_root firings codes stop measures {extra_waves 
     set waves [dict merge $waves [characterize::trim_waves tc $codes] \
                    [characterize::trim_waves tp $codes] $extra_waves]
     characterize::column_core $deck $waves $vdd
+    set node [expr {$network eq "" ? "s" : "src"}]
     puts $deck "
 vfd fd_s 0 {vdd-0.2}
-vb_pd vb_pd_s 0 [format %.4f $vb_pd]
-vb_pu vb_pu_s 0 [format %.4f $vb_pu]"
+vb_pd vb_pd_$node 0 [format %.4f $vb_pd]
+vb_pu vb_pu_$node 0 [format %.4f $vb_pu]$network"
     characterize::control_head $deck "v(xcol.in_dac) v(xcol.xd) v(xcol.win) v(xcol.win_start) v(vb_pd) v(vb_pu) $saves" $stop
     puts $deck [join $measures \n]
     puts $deck ".endc\n.end"
@@ -142,14 +175,15 @@ proc names {first last} {
 }
 
 set half [expr {$vdd / 2.0}]
+set last [expr {int($stop)}]
 write_deck cidac_main "c-ciDAC in the column at trim codes 64, 0 and 127" $root \
-    [concat $front $main] {64 44.0 0 55.0 127} 69.95 \
-    [concat [slot_measures 4 69] $idle_measures [list \
+    [concat $front $main] {64 44.0 0 55.0 127} $stop \
+    [concat [slot_measures 4 $last] $idle_measures [list \
          "meas tran window trig v(xcol.win) val=$half rise=1 td=12.9u targ v(xcol.win) val=$half fall=1 td=12.9u" \
          "meas tran xd_reset find v(xcol.xd) at=55.9u" \
-         "meas tran xd_min min v(xcol.xd) from=56u to=69.95u"]] \
-    $main_waves
-set main_run [run cidac_main [concat [names 4 69] window xd_reset xd_min]]
+         "meas tran xd_min min v(xcol.xd) from=56u to=67.95u"]] \
+    $main_waves {} $line_network
+set main_run [run cidac_main [concat [names 4 $last] window xd_reset xd_min]]
 if {[catch {cidacbench::figures $main_run} figures]} {
     fail $figures
 }
@@ -194,35 +228,12 @@ xw_wsl win_start_late vssa cparasitic c=2f"
         window_delay_shift_pct $shift
 }
 
-# Line-impedance sweep: pull-down and pull-up 1 and 64 at 10, 1 and 100 kOhm of source
-# impedance on both lines, with the column's own decoupling
-if {$corner in $line_corners} {
-    set impedances {r10k 10k r1k 1k r100k 100k}
-    set firings {{5 inj0 1} {6 inj0 0} {7 inj6 1} {8 inj6 0}}
-    set measures {}
-    set names {}
-    foreach {suffix resistance} $impedances {
-        if {$suffix ne "r10k"} {
-            lappend measures "alter rb_pd resistance = $resistance" "alter rb_pu resistance = $resistance" \
-                "tran 2n 8.95u 0 100n"
-        }
-        lappend measures {*}[slot_measures 4 8 _$suffix]
-        lappend names {*}[lmap name [names 4 8] {string cat $name _$suffix}]
+foreach {suffix first} $line_sections {
+    if {[catch {cidacbench::line_weights $main_run $first} weights]} {
+        fail $weights
     }
-    write_deck cidac_line "c-ciDAC units and 64 cells at three bias-line impedances" $root \
-        $firings 64 8.95 [concat $measures $idle_measures]
-    set sweep [run cidac_line $names]
-    foreach {suffix resistance} $impedances {
-        set run [dict create]
-        foreach name [names 4 8] {
-            dict set run $name [dict get $sweep ${name}_$suffix]
-        }
-        if {[catch {cidacbench::line_weights $run} weights]} {
-            fail $weights
-        }
-        dict for {name value} $weights {
-            lappend extra ${name}_$suffix $value
-        }
+    dict for {name value} $weights {
+        lappend extra ${name}_$suffix $value
     }
 }
 

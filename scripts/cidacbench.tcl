@@ -53,8 +53,9 @@ proc cidacbench::coarse {run first} {
 # the pull-up groups 64+32+16 (slot 11) and 32+16+8 (slot 12), four units each way
 # alternating (slots 13 to 20) and each weight 2 to 64 down and up (slots 21 to 32). Then,
 # each after a reset of xc, xd and in_dac, come the pedestal and eight coarse steps at trim
-# codes 64 (slot 35), 0 (46) and 127 (57). The code-127 part goes on with every fine
-# pull-down of a window for the lowest xd (xd_min against xd_reset and vb_pd_idle).
+# codes 64 (slot 35), 0 (46) and 127 (57). The code-127 part goes on with the fine
+# pull-downs 1 to 32 and then 32 and 2 (slots 66 and 67), for the lowest xd (xd_min
+# against xd_reset and vb_pd_idle).
 proc cidacbench::figures {run} {
     variable fine_weights
     set front [front $run]
@@ -144,15 +145,16 @@ proc cidacbench::front_shift {reference other} {
     return $worst
 }
 
-# the line-impedance runs fire pull-down and pull-up units in slots 5 and 6 and the 64
-# cells in slots 7 and 8
-proc cidacbench::line_weights {run} {
-    set pd_unit [down $run 5]
-    set pu_unit [up $run 6]
+# a line-impedance section fires the pull-down and pull-up units and then the 64 cells,
+# from the given slot on
+proc cidacbench::line_weights {run first} {
+    set pd_unit [down $run $first]
+    set pu_unit [up $run [expr {$first + 1}]]
     if {$pd_unit <= 0 || $pu_unit <= 0} {
         return -code error "a unit step is not positive (pull-down $pd_unit V, pull-up $pu_unit V)"
     }
-    return [dict create pd64_units [expr {[down $run 7] / $pd_unit}] pu64_units [expr {[up $run 8] / $pu_unit}]]
+    return [dict create pd64_units [expr {[down $run [expr {$first + 2}]] / $pd_unit}] \
+                pu64_units [expr {[up $run [expr {$first + 3}]] / $pu_unit}]]
 }
 
 # The shared control head ends with a tran that has no step limit, which caps the step at

@@ -72,11 +72,15 @@ harness::expect_near shift_reversed [cidacbench::front_shift $unit_moved $front]
 # pu1 moves with v6 against v5, so the pull-up unit is checked as well
 harness::expect_near shift_pull_up [cidacbench::front_shift $front {v4 1.0 v5 0.9995 v6 1.0000005 v7 0.984 v8 1.0}] 0.1 1e-4
 
-# line-impedance weights
-set weights [cidacbench::line_weights {v4 1.0 v5 0.9995 v6 1.0 v7 0.968 v8 1.0005}]
+# line-impedance weights, from two different first slots
+set weights [cidacbench::line_weights {v4 1.0 v5 0.9995 v6 1.0 v7 0.968 v8 1.0005} 5]
 harness::expect_near line_pd64 [dict get $weights pd64_units] 64 1e-6
 harness::expect_near line_pu64 [dict get $weights pu64_units] 65 1e-6
-harness::expect_error line_unit_not_positive {cidacbench::line_weights {v4 1.0 v5 1.0 v6 1.0 v7 0.968 v8 1.0}} {unit step is not positive}
+set weights [cidacbench::line_weights {v75 0.2 v76 0.1995 v77 0.2 v78 0.16816 v79 0.2} 76]
+harness::expect_near line_later_pd64 [dict get $weights pd64_units] 63.68 1e-6
+harness::expect_near line_later_pu64 [dict get $weights pu64_units] 63.68 1e-6
+harness::expect_error line_unit_not_positive {cidacbench::line_weights {v4 1.0 v5 1.0 v6 1.0 v7 0.968 v8 1.0} 5} {unit step is not positive}
+harness::expect_error line_missing {cidacbench::line_weights {v4 1.0 v5 0.9995 v6 1.0} 5} {v7 is missing}
 
 # step limit on the one plain tran line
 set head "save v(x)\ntran 2n 8.9500u\nmeas tran v4 find v(x) at=4.95u\n"
@@ -120,6 +124,5 @@ harness::expect_error delay_no_window {cidacbench::delayed_window ".subckt colum
 harness::expect_error delay_no_ends {
     cidacbench::delayed_window "xwin win_start vbn win vdda vssa inject_window\n" x
 } {0 ends}
-harness::expect_error line_missing {cidacbench::line_weights {v4 1.0 v5 0.9995 v6 1.0}} {v7 is missing}
 
 harness::finish
