@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3, a reading of the first cut that converts at tt added C1 to C8, and the crossed corners of supply, temperature and passives added X1 and X2. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3, a reading of the first cut that converts at tt added C1 to C8, the crossed corners of supply, temperature and passives added X1 and X2, and a reading of the column with the model's calibration at every corner added D1 to D8, of which the table carries D1, D3, D4 and D5 so far. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,23 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
      - major
      - None yet. A lower swing a code on xd needs a larger xd node capacitance with larger fine cells, which belongs with the drawn array. The cascode stays in saturation, because its source ends near vb_pd less its threshold.
      - ``make crossed`` (outside CI), cidac bench at the calibrated lines, 2026-12-20, schematic. Listed in ``signoff/pending`` with the same row at ss.
+   * - D1
+     - The window started from rst_cs_b, the fast output of the rst_cs shifter, while the pull-down reset gates hang on rst_cs, its slow output (1.8 ns against 7.3 ns after the input edge at ss, 1.65 V, -20 C). A pull-down unit that fires while its reset is still on delivers 1.7 % more charge at 4.5 ns and 31 % more at 3.0 ns, and the cidac bench's ideal simultaneous controls could not show it.
+     - major
+     - The window starts from a NOR of rst_cs and the inverse of rst_cs_b, so it opens after both reset edges. The cidac bench fires the cells through the column subcircuit, its shifters, window and inject gates, from the sequencer's output cells.
+     - ``cidac`` bench, row ``cidac_window_delay`` (0.1 %) at ss and ff, with a copy of the column whose window starts a further 12.4 ns (ss) and 10.9 ns (ff) later. Not met: 0.30 % at ss and 0.80 % at ff, every charge lower with the later start (runs of 2026-12-21 at commit 60f4436, outside signoff's time-out). Listed in ``signoff/pending``.
+   * - D3
+     - The block runs and the cidac bench ran ``tran 2n`` with no step limit, which caps the step at 2 ns.
+     - minor
+     - The cidac bench's own decks take the column run's 100 ns limit. The bias run, which the cidac and column benches share, still takes ``tran 2n`` from the shared control head.
+     - ``cidac`` bench at tt, ss and ff (runs of 2026-12-21 at commit 60f4436). Its CPU time at each corner is in the design notes.
+   * - D4
+     - No row read the fine weights that the cidac bench prints, so a unit cell at twice its size, or a 32 cell at 1.0115 units a unit (0.37 LSB at the 32 transition), moved no row.
+     - major
+     - Row ``cidac_fine_weights`` holds every fine weight of each polarity within 0.1 unit of its multiple at every corner. Not met: the 64 cells read 0.55 to 0.73 unit short, and the bench's in_dac steps carry the preamplifier's input nonlinearity (design notes). Three times the local decoupling was tried in a short deck only. The model's charge per weight and polarity, its mismatch draws and the coarse step's fall with xc are not built.
+     - ``cidac`` bench at tt, ss and ff: 0.73, 0.59 and 0.65 unit (runs of 2026-12-21 at commit 60f4436). Listed in ``signoff/pending``.
+   * - D5
+     - The ci-cell's switch sits in the cascode's gate, a departure from the specification's block list, and each firing draws about 6.3 fF a unit of gate charge from its bias line, so the weights hold only at a line condition that no document stated.
+     - major
+     - The design notes state the departure with its reason and the line condition (10 kOhm source impedance and 0.6 pF of local decoupling a column on each line). The README and a datasheet do not state it yet.
+     - ``cidac`` bench at tt, which prints the 64 cells at 1, 10 and 100 kOhm a column (no row): 0.6 to 0.7 % more charge at 1 kOhm and about 21 % less at 100 kOhm than at 10 kOhm (run of 2026-12-21 at commit 60f4436).

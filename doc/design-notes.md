@@ -32,7 +32,10 @@ The plan allows xd 0.35 V of swing. xd also follows in_dac through cser_d with a
 The cidac bench first held in_dac with an NMOS switch, which cannot pass vcm = vdda - 0.25 V. in_dac then started 220 mV high. The bench now uses a transmission gate.
 
 ### Simulator tolerance hid the coarse spread
-With reltol = 1e-4 a node at 1.5 V is resolved to about 150 uV, which is 0.3 % of a 50 mV coarse step. The cidac bench runs with reltol = 1e-5 and vntol = 1e-7.
+With reltol = 1e-4 a node at 1.5 V is resolved to about 150 uV, which is 0.3 % of a 50 mV coarse step. The cidac bench runs with reltol = 1e-5 and vntol = 1e-7. On the column's control path the same holds for the fine weights: a deck of the column at tt that fires the units and the 32 and 64 cells after the xu lift took 385 s of CPU at reltol 1e-4 against 723 s at 1e-5, but moved the weights by up to 0.17 % (pull-down 64 at 66.89 against 67.01 units), which is 0.1 unit of the 64 cell, the whole tolerance of the fine-weight row.
+
+### Seven-digit measures hid the unit step
+The cidac bench first read in_dac at the end of each slot with `meas ... find`, and took the figures from the log. A measure prints seven significant digits, which is 1 uV on in_dac at 1.55 V, or 0.2 % of a unit step, and its stored value carries the same rounding. The unit steps of the first runs came out as 473 and 474 uV exactly. The bench now measures in_dac against its own level before the first firing (a `let` vector), which resolves a step to better than 1 nV.
 
 ### Injection ran into the strobe
 The first column run fired every cell for the whole clock-high half, so the charge transfer was still in its logarithmic tail when the latch strobed at the falling edge. Twelve percent of a coarse step arrived in the last 250 ns, the preamplifier was still recovering from the clipped state at the strobe, and a coarse decision came out wrong 15 LSB from the input (column run at tt). The 1 MHz clock offers no earlier edge, so the column now makes its own inject window. rst_cs_b rises exactly when an injection starts, a starved inverter on a MIM delays it, and a nand passes each inject line only until the delayed copy arrives. The window is 264 ns at tt, which leaves the preamplifier about 240 ns after the last charge has moved. The cells' charge is smaller for the shorter transfer, so vb_pd rose from 0.90 V to 0.98 V.
@@ -48,6 +51,39 @@ The droop bench fired the coarse cell repeatedly without resetting its cs, so it
 
 ### The shorter window moved the coarse and pull-up ratios
 With the reference-timed window (about 180 ns at tt) in place of a 265 ns pulse, the coarse step spread over eight firings rose to 0.29 % at tt and 0.61 % at ff, and the fine pull-up 32 fell 3.6 % short of the pull-down 32 at tt with vb_pu at vdda - 1.2 V. In the cidac bench vb_pu at vdda - 1.22 V gives -0.16 % at tt. The same line in the column run at tt, 27 C moved the codes to 2.35 LSB from their line, against 1.25 LSB at vdda - 1.2 V, so the column keeps vdda - 1.2 V until the model's calibration sets both bias lines. The coarse spread waits for the same calibration and stays in signoff/pending.
+
+### Window started before the pull-down resets had opened
+The rst_cs shifter has a fast output (rst_cs_b, which releases the pull-up resets) and a slow one (rst_cs, which waits for the weak latch PMOS and releases the 298 pull-down reset gates). At ss, 1.65 V, -20 C they cross 50 % 1.8 ns and 7.3 ns after the input edge. The window started from rst_cs_b, so a pull-down cell could fire while its reset was still on and take extra charge from xd into vssa (1.7 % for a unit whose fire_b falls 4.5 ns after the edge, 31 % at 3.0 ns). The cidac bench drove every control from ideal sources with simultaneous edges and could not show it. The window now starts from a NOR of rst_cs and the inverse of rst_cs_b, and the cidac bench fires the cells through the column subcircuit, from the sequencer's output cells through the column's shifters, window and inject gates, as the block runs of the column bench do.
+
+The bench checks the fix with a copy of the column in which the window's start passes through a further delay (an inverter, rhigh and a MIM, and a second inverter). Every charge fell when the window started later, the pull-ups most:
+
+| corner | extra delay | pull-down 1 | pull-up 1 | pull-down 32 | pull-up 32 |
+|---|---|---|---|---|---|
+| ss, 1.65 V, -20 C | 12.4 ns | -0.09 % | -0.30 % | -0.09 % | -0.13 % |
+| ff, 1.95 V, 70 C | 10.9 ns | -0.20 % | -0.81 % | -0.18 % | -0.31 % |
+
+So the charge still depends on the time from the reset edges to the window's start, by more than the 0.1 % that the window-delay row allows, and the row stands in signoff/pending. The window's length was not measured in the delayed copy, and the cause has not been found.
+
+### Fine weights on the column's path
+On the column's path the cidac bench reads the 64 cells 0.55 to 0.73 unit short of 64 units (pull-down 63.56, 63.46 and 63.35, pull-up 63.27, 63.41 and 63.35 at tt, ss and ff) and the 32 cells 0.08 to 0.21 unit short, against the 0.1 unit that the fine-weight row allows.
+
+The unit step on in_dac depends on where in_dac sits. In the bench's front, right after the xu lift with in_dac at the auto-zero level, a unit step is 473 uV at ss and 475 to 479 uV at ff, while the 32 cells fired from the same level give 491 uV a unit. After a reset and the two pull-up groups, with in_dac about 84 mV higher, the unit steps are 502 to 506 uV. The preamplifier's input is the likely cause. With in_sig at vcm the preamplifier is in its linear range only while in_dac is within some millivolts of in_sig, and there its gain multiplies the input device's gate-drain capacitance onto in_dac. This was not simulated separately. The figures read every weight as a ratio of in_dac steps, so a weight that moves in_dac by 32 mV carries this nonlinearity, and the row cannot tell it from a line sag. A bench that holds in_sig far from in_dac while it fires the weights would keep the preamplifier saturated and read the charge alone. That bench is not built.
+
+One attempt was made on the decoupling, in a short deck at tt that fires the units, the 32 cells and the 64 cells once each after the lift. With the column's 0.6 pF a line the 64 cells read 2.0105 (pull-down) and 2.0096 (pull-up) times the 32 cells, and with 3.0 pF a line (45 um square) 1.9998 and 2.0021, so the stiffer line moved the 64 cell by about 0.5 % against the 32 cell. That deck's unit steps are the front's low ones, and its weights in units (67.0 and 66.3 for the pull-down 64) do not carry over to the row. The larger decoupling was not run through the bench, and the column keeps 0.6 pF. The row stands in signoff/pending.
+
+### Bias-line condition
+The ci-cell switches sit in the cascode's gate, not under the cascode as in the specification's block list, for the reason given in "Cascode on the node, switches under it". Every firing therefore charges the cascode gates of its cells from vb_pd or vb_pu, about 6.3 fF a unit, and the fine weights hold only for a stated line. The figures of the cidac and column benches hold for a source impedance of 10 kOhm a column on each line with 0.6 pF of local decoupling a column (xdecap_pd and xdecap_pu). At tt the cidac bench fires the units and the 64 cells after a reset of every node at three source impedances, with the same decoupling:
+
+| source impedance a column | pull-down 64 (units) | pull-up 64 (units) |
+|---|---|---|
+| 1 kOhm | 67.60 | 67.30 |
+| 10 kOhm | 67.20 | 66.82 |
+| 100 kOhm | 52.86 | 53.45 |
+
+The units are each section's own unit steps, taken with in_dac at the auto-zero level, which read about 5 % low (see "Fine weights on the column's path"), so only the ratios between the rows carry over. A 1 kOhm line gives the 64 cells 0.6 to 0.7 % more charge than the 10 kOhm line, and a 100 kOhm line takes about 21 % from them.
+
+### Run time of the cidac bench on the column's path
+On ideal controls the cidac bench took 21.8 min of CPU at tt and 28.8 min at ff, and the run at ss was stopped by the bench's 40 min time-out on a busy machine, with 13.7 min of CPU counted, which does not include the ngspice process that was stopped (runs of 2026-12-21 at commit eb79f74). On the column's path it takes 104.8 min at tt, 106.2 min at ss and 99.1 min at ff (1 h 40 min to 1 h 47 min of wall time on a machine shared with other runs). The bias run is unchanged (about 7 min, and 13 min where the second bias run refines the lines). The main run fires 57 times after the lift (67 at tt with the line-impedance sweep) through the whole column at reltol 1e-5 and the column run's chgtol 1e-16, and every firing opens the window, switches about 300 reset gates and shifts a dozen control lines, which takes about 1,000 timepoints of about 780 PSP devices. The short deck of the window-delay comparison adds about 15 min at ss and ff. The cidac decks now take the column run's 100 ns step limit, while the bias run, which the column bench shares, still runs `tran 2n` from the shared control head. The run time stands in signoff/pending.
 
 ## Inject window
 
