@@ -39,6 +39,7 @@ if {[catch {
 }
 set vb_pd [dict get $lines vb_pd]
 set vb_pu [dict get $lines vb_pu]
+set band [characterize::measured_band [dict get $lines close_ns]]
 
 # firings {slot {inject lines} dn} after the xu lift of slots 2 and 3, and the main run's
 # resets (see scripts/cidacbench.tcl for the slots that each figure reads)
@@ -105,6 +106,7 @@ proc write_deck {name title spice_root firings codes stop measures {extra_waves 
     set waves [characterize::script $firings 4.0 4.5 [expr {$stop + 1}]]
     set waves [dict merge $waves [characterize::trim_waves tc $codes] \
                    [characterize::trim_waves tp $codes] $extra_waves]
+    dict set waves close_band $::band
     characterize::column_core $deck $waves $vdd
     set node [expr {$network eq "" ? "s" : "src"}]
     puts $deck "
@@ -115,15 +117,6 @@ vb_pu vb_pu_$node 0 [format %.4f $vb_pu]$network"
     puts $deck [join $measures \n]
     puts $deck ".endc\n.end"
     close $deck
-
-    set path [file join $folder $name.sp]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set text [cidacbench::limit_step $text 100n]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # A measure prints seven digits, which is 1 uV on in_dac and 0.2 % of a unit step, so

@@ -227,11 +227,14 @@ set t1 [expr {$first + $period}]
 set t2 [expr {$t1 + $period}]
 # Sparse 1.3 factorizes about 60 times slower at -20 C, so the run solves with KLU. The
 # bridges lower trtol to 1, and it goes back to 7. With KLU the operating point at tt,
-# 70 C needs the 1 fS shunt.
+# 70 C needs the 1 fS shunt. The latch and its shifters switch a few ns after a clock edge,
+# when the step may have grown again, so the run keeps chgtol 1e-15: at the default one a
+# run at ss, -20 C stopped 10 ns after the edge that starts cycle 28.
 puts $deck ".control
 set num_threads=1
 set xtrtol=7
 option klu
+option chgtol=1e-15
 option rshunt=1e15
 optran 1 1 1 0 0 0
 save v(col) v(b_code_valid) v(b_code0) v(b_code1) v(b_code2) v(b_code3) v(b_code4) v(b_code5) v(b_code6) v(b_code7) v(b_code8) v(b_code9)

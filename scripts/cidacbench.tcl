@@ -157,16 +157,6 @@ proc cidacbench::line_weights {run first} {
                 pu64_units [expr {[up $run [expr {$first + 3}]] / $pu_unit}]]
 }
 
-# The shared control head ends with a tran that has no step limit, which caps the step at
-# its 2 ns print step, so the one tran line gets the column run's 100 ns limit instead.
-proc cidacbench::limit_step {text limit} {
-    set count [regsub -all -line {^(tran\s+\S+\s+\S+)\s*$} $text "\\1 0 $limit" text]
-    if {$count != 1} {
-        return -code error "the deck has $count plain tran lines, not one"
-    }
-    return $text
-}
-
 # The column with its window start delayed further: the start node feeds the window
 # through the given devices, which take win_start to win_start_late.
 proc cidacbench::delayed_window {text devices} {

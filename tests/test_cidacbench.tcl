@@ -82,13 +82,6 @@ harness::expect_near line_later_pu64 [dict get $weights pu64_units] 63.68 1e-6
 harness::expect_error line_unit_not_positive {cidacbench::line_weights {v4 1.0 v5 1.0 v6 1.0 v7 0.968 v8 1.0} 5} {unit step is not positive}
 harness::expect_error line_missing {cidacbench::line_weights {v4 1.0 v5 0.9995 v6 1.0} 5} {v7 is missing}
 
-# step limit on the one plain tran line
-set head "save v(x)\ntran 2n 8.9500u\nmeas tran v4 find v(x) at=4.95u\n"
-harness::expect_equal limit_known [cidacbench::limit_step $head 100n] \
-    "save v(x)\ntran 2n 8.9500u 0 100n\nmeas tran v4 find v(x) at=4.95u\n"
-harness::expect_equal limit_keeps_limited [cidacbench::limit_step "$head\ntran 2n 10u 0 100n\n" 100n] \
-    "save v(x)\ntran 2n 8.9500u 0 100n\nmeas tran v4 find v(x) at=4.95u\n\ntran 2n 10u 0 100n\n"
-
 # window start through the delay devices
 set column ".subckt column a b\nxws a win_start 0 inv\nxwin win_start vbn win vdda_win_sw vssa inject_window\n.ends column"
 harness::expect_equal delay_known [cidacbench::delayed_window $column "xdl win_start win_start_late delay"] \
@@ -118,8 +111,6 @@ harness::expect_error weight_garbled {
 } {pd4_units is not a number}
 harness::expect_error shift_zero_reference {cidacbench::front_shift {v4 1.0 v5 1.0 v6 1.0 v7 0.984 v8 1.0} $front} {pd1 of the reference}
 harness::expect_error shift_missing {cidacbench::front_shift $front {v4 1.0 v5 0.9995 v6 1.0 v7 0.984}} {v8 is missing}
-harness::expect_error limit_none {cidacbench::limit_step "save v(x)\n" 100n} {0 plain tran lines}
-harness::expect_error limit_two {cidacbench::limit_step "tran 2n 9u\ntran 2n 10u\n" 100n} {2 plain tran lines}
 harness::expect_error delay_no_window {cidacbench::delayed_window ".subckt column a\n.ends column" x} {0 window instances}
 harness::expect_error delay_no_ends {
     cidacbench::delayed_window "xwin win_start vbn win vdda vssa inject_window\n" x
