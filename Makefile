@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := cicell_pd cicell_pu trim_bank cidac_array sample_tg preamp strongarm level_shifter level_shifter_1 inject_window
+CELLS := cicell_pd cicell_pu trim_bank cidac_array sample_tg preamp strongarm level_shifter inject_window
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 

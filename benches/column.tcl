@@ -178,28 +178,18 @@ puts $deck "aseq \[scan_en_d scan_in_d dec_d mode1_d mode0_d start_d pd_d rst_n_
 puts $deck "+ \[$outputs\] sequencer"
 puts $deck ".model sequencer d_cosim simulation=\"ivlng\" sim_args=\[\"./sequencer.vvp\"\]"
 
-# The output cells are inverters, so the bridge into each one inverts, and the status
-# lines that the bench reads keep a plain bridge.
 set analog {}
 set digital {}
-foreach name $control_names {
+foreach name [concat $control_names {code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code_valid busy}] {
     lappend digital ${name}_d
     lappend analog b_$name
 }
-puts $deck "abridge_control \[$digital\]\n+ \[$analog\] bridge_control"
-puts $deck ".model bridge_control dac_bridge(out_low={vddd} out_high=0 t_rise=1n t_fall=1n)"
-set analog {}
-set digital {}
-foreach name {code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code_valid busy} {
-    lappend digital ${name}_d
-    lappend analog b_$name
-}
-puts $deck "abridge_status \[$digital\]\n+ \[$analog\] bridge_status"
-puts $deck ".model bridge_status dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)"
+puts $deck "abridge_out \[$digital\]\n+ \[$analog\] bridge_out"
+puts $deck ".model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)"
 
 puts $deck "\n* the sequencer's output cells on vddd"
 foreach name $control_names {
-    puts $deck "xout_$name l_$name b_$name vddd 0 sg13g2_inv_1"
+    puts $deck "xbuf_$name l_$name b_$name vddd 0 sg13g2_buf_1"
 }
 
 puts $deck "
@@ -219,6 +209,9 @@ for {set j 0} {$j < $count} {incr j} {
     }
 }
 puts $deck [characterize::close_points $close_starts $band]
+# and every 1 ns for 60 ns after pd falls, when every header, rail and shifter of the column
+# comes up at once
+puts $deck [characterize::close_points [list $pd_end] {0 60 1} wake]
 
 # measurements
 set meters {}

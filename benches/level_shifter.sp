@@ -16,17 +16,13 @@ xdut in out out_b vddd vdda 0 level_shifter
 xload out 0 cap_cmim w=8.1u l=8.1u m=1
 xload_b out_b 0 cap_cmim w=8.1u l=8.1u m=1
 
-* single-output copy, same input and load
-xdut1 in out1 vddd vdda 0 level_shifter_1
-xload1 out1 0 cap_cmim w=8.1u l=8.1u m=1
-
 .csparam vdd_half={vdd/2}
 .csparam vddd_half={vddd/2}
 .csparam supply={vdd}
 
 .control
 set num_threads=1
-save in out out_b out1 i(vdda) i(vddd)
+save in out out_b i(vdda) i(vddd)
 tran 20p 220n
 
 * delays, 50 % to 50 %
@@ -34,13 +30,11 @@ meas tran out_rise trig v(in) val=$&vddd_half rise=1 targ v(out) val=$&vdd_half 
 meas tran out_fall trig v(in) val=$&vddd_half fall=1 targ v(out) val=$&vdd_half fall=1
 meas tran outb_fall trig v(in) val=$&vddd_half rise=1 targ v(out_b) val=$&vdd_half fall=1
 meas tran outb_rise trig v(in) val=$&vddd_half fall=1 targ v(out_b) val=$&vdd_half rise=1
-meas tran out1_rise trig v(in) val=$&vddd_half rise=1 targ v(out1) val=$&vdd_half rise=1
-meas tran out1_fall trig v(in) val=$&vddd_half fall=1 targ v(out1) val=$&vdd_half fall=1
-let flip = max(max(max(out_rise, out_fall), max(outb_fall, outb_rise)), max(out1_rise, out1_fall))
+let flip = max(max(out_rise, out_fall), max(outb_fall, outb_rise))
 let flip_ns = flip * 1e9
 echo flip_ns = $&flip_ns
 
-* energy of one rise and one fall of both shifters from vdda
+* energy of one rise and one fall from vdda
 meas tran charge integ i(vdda) from=15n to=215n
 let energy_fj = -charge * supply * 1e15
 echo energy_fj = $&energy_fj

@@ -135,13 +135,13 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
    * - D2
      - Every corner converged only with chgtol 1e-16, about 1,030 timepoints an injecting cycle against about 650 at 1e-15. At the default chgtol the run stopped at the first close of the xu lift, also with 10 and 20 ns step limits, and a column job took 76 to 95 min of CI.
      - major
-     - The close comes after a quiet stretch, so the step that crosses it is 10 to 25 ns long, and a failed Newton step is never recovered because the kit's compiled models restart from the failed iterate. Smaller lifts, two detector designs, slow cascode gate pull-offs and larger decoupling were tried in the circuit and still stopped at the default chgtol (design notes). The block runs and the column run now place a breakpoint every 5 ns around each window close, from the close that the bias run times at the corner, and solve at the default chgtol. The column also lost 124 evaluated devices: the sequencer's output cells are inverters, and 26 shifters and two inject gates lost an output stage that no cell took.
+     - The close comes after a quiet stretch, so the step that crosses it is 10 to 25 ns long, and a failed Newton step is never recovered because the kit's compiled models restart from the failed iterate. Smaller lifts, two detector designs, slow cascode gate pull-offs and larger decoupling were tried in the circuit and still stopped at the default chgtol (design notes). The block runs and the column run now place a breakpoint every 5 ns around each window close, from the close that the bias run times at the corner, and solve at the default chgtol. Fewer evaluated devices (inverter output cells, single-output shifters) were tried and dropped, because they broke the runs at ff (design notes).
      - Column-subcircuit run of 40 firings at tt, ss, -20 C and ff, 70 C with the breakpoints (every earlier variant stopped). ``column`` bench at every corner, with timepoints, Newton iterations and CPU time printed; the README's run time gives the counts and codes before and after at tt, 27 C and ss, -20 C.
    * - D3
      - The block runs and the cidac bench ran ``tran 2n`` with no step limit, which caps the step at 2 ns.
      - minor
-     - The cidac bench's own decks take the column run's 100 ns limit. The bias run, which the cidac and column benches share, still takes ``tran 2n`` from the shared control head.
-     - ``cidac`` bench at tt, ss and ff (runs of 2026-12-21 at commit 60f4436). Its CPU time at each corner is in the design notes.
+     - The shared control head of the block runs, which the cidac bench also uses, takes the column run's 100 ns step limit.
+     - ``column`` and ``cidac`` benches at every corner (clean-clone run of 2026-12-21, README).
    * - D4
      - No row read the fine weights that the cidac bench prints, so a unit cell at twice its size, or a 32 cell at 1.0115 units a unit (0.37 LSB at the 32 transition), moved no row.
      - major
@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
    * - D5
      - The ci-cell's switch sits in the cascode's gate, a departure from the specification's block list, and each firing draws about 6.3 fF a unit of gate charge from its bias line, so the weights hold only at a line condition that no document stated.
      - major
-     - The design notes state the departure with its reason and the line condition (10 kOhm source impedance and 0.6 pF of local decoupling a column on each line). The README and a datasheet do not state it yet.
+     - The design notes and the README (Bias lines) state the departure with its reason and the line condition: 10 kOhm source impedance and 0.6 pF of local decoupling a column on each line.
      - ``cidac`` bench at tt, which prints the 64 cells at 1, 10 and 100 kOhm a column (no row): 0.6 to 0.7 % more charge at 1 kOhm and about 21 % less at 100 kOhm than at 10 kOhm (run of 2026-12-21 at commit 60f4436).
    * - D6
      - The d_cosim shim printed "Error: time reversal (A->B) in Icarus Shim VPI" in the column runs at ff, 70 C (116.51 us) and tt, -20 C (53.51 us). ngspice had stepped back by up to 0.8 ns after Icarus had advanced, and Icarus cannot step back, so it takes the inputs of that interval late. The bench ignored the message, so a conversion could have run on a control sequence that the analog solution no longer supports.

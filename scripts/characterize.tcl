@@ -54,28 +54,6 @@ proc characterize::levels {steps} {
     return "pwl($text)"
 }
 
-# the same waveform inverted, 0 for vddd and vddd for 0, to drive an inverting output cell
-proc characterize::complement {wave} {
-    if {$wave eq "0"} {
-        return "{vddd}"
-    }
-    if {![regexp {^pwl\((.*)\)$} $wave -> body]} {
-        return -code error "not a logic waveform: $wave"
-    }
-    set text {}
-    foreach {time value} $body {
-        if {$value eq "0"} {
-            set value "{vddd}"
-        } elseif {$value eq "vddd"} {
-            set value 0
-        } else {
-            return -code error "not a logic level: $value"
-        }
-        lappend text $time $value
-    }
-    return "pwl([join $text])"
-}
-
 # trim bits of a code sequence {code0 t1 code1 ...} as logic inputs
 proc characterize::trim_waves {prefix steps} {
     set waves [dict create]
@@ -125,8 +103,8 @@ xcol col dec vcm vbn vb_pd vb_pu
         if {![dict exists $waves $name]} {
             return -code error "no waveform for $name"
         }
-        puts $deck "vb_$name b_$name 0 [complement [dict get $waves $name]]"
-        puts $deck "xout_$name l_$name b_$name vddd 0 sg13g2_inv_1"
+        puts $deck "vb_$name b_$name 0 [dict get $waves $name]"
+        puts $deck "xbuf_$name l_$name b_$name vddd 0 sg13g2_buf_1"
     }
     if {[dict exists $waves close_starts]} {
         set band {}
@@ -189,7 +167,7 @@ proc characterize::write_head {deck title header netlist root} {
 # every 5 ns over the window's allowed length keeps the steps near the close to about 2 ns,
 # which every corner passes with the default chgtol (design notes). starts are the rising
 # edges of the firing cycles, us.
-proc characterize::close_points {starts {band {}}} {
+proc characterize::close_points {starts {band {}} {name pace}} {
     variable close_band
     if {$band eq ""} { set band $close_band }
     lassign $band from to spacing
@@ -199,11 +177,11 @@ proc characterize::close_points {starts {band {}}} {
             lappend points [format "%.4fn 0" [expr {$start * 1000.0 + $t}]]
         }
     }
-    set text "vpace pace 0 pwl(0 0"
+    set text "v$name $name 0 pwl(0 0"
     for {set i 0} {$i < [llength $points]} {incr i 8} {
         append text "\n+ [join [lrange $points $i [expr {$i + 7}]]]"
     }
-    return "$text)\nrpace pace 0 1k"
+    return "$text)\nr$name $name 0 1k"
 }
 
 # Once the bias run has timed the window's close at this corner (50 % of win, ns after

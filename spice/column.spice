@@ -11,7 +11,7 @@
 
 * power-down headers on the shifters, the window and the ci-cells; each clamp pulls its
 * switched rail down at once, since leakage alone takes milliseconds to settle it
-xls_pd l_pd_a pd_h vddd vdda_ls vssa level_shifter_1
+xls_pd l_pd_a pd_h pd_h_b vddd vdda_ls vssa level_shifter
 * shifter header 20/0.5 um: a few hundred ohms against the switching current of 31 shifters
 xheader_ls vdda_ls_sw pd_h vdda_ls vdda_ls sg13_hv_pmos w=20u l=0.5u ng=4
 * clamps 0.5/0.5 um: they only discharge a rail and its decoupling
@@ -64,8 +64,8 @@ xwin win_start vbn win vdda_win_sw vssa inject_window
 
 * inject gates, dn decoded per weight; a fine gate's fire output dumps the pull-up cell
 * and its dump output fires it, so the pull-up cell fires when dn is low
-xg_c inj_c win dn dn_b c_fire_b c_dump_b vdda_dac_sw vssa inject_gate_pd
-xg_p inj_p win dn dn_b p_fire_b p_dump_b vdda_dac_sw vssa inject_gate_pd
+xg_c inj_c win dn dn_b c_fire_b c_dump_b c_fire c_dump vdda_dac_sw vssa inject_gate
+xg_p inj_p win dn dn_b p_fire_b p_dump_b p_fire p_dump vdda_dac_sw vssa inject_gate
 xg_0 inj0 win dn dn_b d_fire_b0 d_dump_b0 u_dump0 u_fire0 vdda_dac_sw vssa inject_gate
 xg_1 inj1 win dn dn_b d_fire_b1 d_dump_b1 u_dump1 u_fire1 vdda_dac_sw vssa inject_gate
 xg_2 inj2 win dn dn_b d_fire_b2 d_dump_b2 u_dump2 u_fire2 vdda_dac_sw vssa inject_gate
@@ -79,36 +79,36 @@ xg_6 inj6 win dn dn_b d_fire_b6 d_dump_b6 u_dump6 u_fire6 vdda_dac_sw vssa injec
 xdecap_pd vb_pd vssa cap_cmim w=20u l=20u m=1
 xdecap_pu vb_pu vssa cap_cmim w=20u l=20u m=1
 
-* level shifters; level_shifter_1 where no cell takes the inverse
+* level shifters
 xls_sample l_sample_n sample_b sample vddd vdda_ls_sw vssa level_shifter
 xls_az l_az_n az_b az vddd vdda_ls_sw vssa level_shifter
-xls_rst_cd l_rst_cd_n rst_cd_b vddd vdda_ls_sw vssa level_shifter_1
+xls_rst_cd l_rst_cd_n rst_cd_b rst_cd vddd vdda_ls_sw vssa level_shifter
 xls_rst_u l_rst_u_n rst_u_b rst_u vddd vdda_ls_sw vssa level_shifter
 xls_rst_cs l_rst_cs_n rst_cs_b rst_cs vddd vdda_ls_sw vssa level_shifter
 xls_dn l_dn dn dn_b vddd vdda_ls_sw vssa level_shifter
-xls_inj_c l_inj_c inj_c vddd vdda_ls_sw vssa level_shifter_1
-xls_inj_p l_inj_p inj_p vddd vdda_ls_sw vssa level_shifter_1
+xls_inj_c l_inj_c inj_c inj_c_n vddd vdda_ls_sw vssa level_shifter
+xls_inj_p l_inj_p inj_p inj_p_n vddd vdda_ls_sw vssa level_shifter
 xls_en_amp l_en_amp_n en_amp_b en_amp vddd vdda_ls_sw vssa level_shifter
-xls_clk_cmp l_clk_cmp clk_cmp vddd vdda_ls_sw vssa level_shifter_1
-xls_inj0 l_inj0 inj0 vddd vdda_ls_sw vssa level_shifter_1
-xls_inj1 l_inj1 inj1 vddd vdda_ls_sw vssa level_shifter_1
-xls_inj2 l_inj2 inj2 vddd vdda_ls_sw vssa level_shifter_1
-xls_inj3 l_inj3 inj3 vddd vdda_ls_sw vssa level_shifter_1
-xls_inj4 l_inj4 inj4 vddd vdda_ls_sw vssa level_shifter_1
-xls_inj5 l_inj5 inj5 vddd vdda_ls_sw vssa level_shifter_1
-xls_inj6 l_inj6 inj6 vddd vdda_ls_sw vssa level_shifter_1
-xls_tc0 l_tc0 tc0 vddd vdda_ls_sw vssa level_shifter_1
-xls_tc1 l_tc1 tc1 vddd vdda_ls_sw vssa level_shifter_1
-xls_tc2 l_tc2 tc2 vddd vdda_ls_sw vssa level_shifter_1
-xls_tc3 l_tc3 tc3 vddd vdda_ls_sw vssa level_shifter_1
-xls_tc4 l_tc4 tc4 vddd vdda_ls_sw vssa level_shifter_1
-xls_tc5 l_tc5 tc5 vddd vdda_ls_sw vssa level_shifter_1
-xls_tc6 l_tc6 tc6 vddd vdda_ls_sw vssa level_shifter_1
-xls_tp0 l_tp0 tp0 vddd vdda_ls_sw vssa level_shifter_1
-xls_tp1 l_tp1 tp1 vddd vdda_ls_sw vssa level_shifter_1
-xls_tp2 l_tp2 tp2 vddd vdda_ls_sw vssa level_shifter_1
-xls_tp3 l_tp3 tp3 vddd vdda_ls_sw vssa level_shifter_1
-xls_tp4 l_tp4 tp4 vddd vdda_ls_sw vssa level_shifter_1
-xls_tp5 l_tp5 tp5 vddd vdda_ls_sw vssa level_shifter_1
-xls_tp6 l_tp6 tp6 vddd vdda_ls_sw vssa level_shifter_1
+xls_clk_cmp l_clk_cmp clk_cmp clk_cmp_b vddd vdda_ls_sw vssa level_shifter
+xls_inj0 l_inj0 inj0 inj_n0 vddd vdda_ls_sw vssa level_shifter
+xls_inj1 l_inj1 inj1 inj_n1 vddd vdda_ls_sw vssa level_shifter
+xls_inj2 l_inj2 inj2 inj_n2 vddd vdda_ls_sw vssa level_shifter
+xls_inj3 l_inj3 inj3 inj_n3 vddd vdda_ls_sw vssa level_shifter
+xls_inj4 l_inj4 inj4 inj_n4 vddd vdda_ls_sw vssa level_shifter
+xls_inj5 l_inj5 inj5 inj_n5 vddd vdda_ls_sw vssa level_shifter
+xls_inj6 l_inj6 inj6 inj_n6 vddd vdda_ls_sw vssa level_shifter
+xls_tc0 l_tc0 tc0 tc_b0 vddd vdda_ls_sw vssa level_shifter
+xls_tc1 l_tc1 tc1 tc_b1 vddd vdda_ls_sw vssa level_shifter
+xls_tc2 l_tc2 tc2 tc_b2 vddd vdda_ls_sw vssa level_shifter
+xls_tc3 l_tc3 tc3 tc_b3 vddd vdda_ls_sw vssa level_shifter
+xls_tc4 l_tc4 tc4 tc_b4 vddd vdda_ls_sw vssa level_shifter
+xls_tc5 l_tc5 tc5 tc_b5 vddd vdda_ls_sw vssa level_shifter
+xls_tc6 l_tc6 tc6 tc_b6 vddd vdda_ls_sw vssa level_shifter
+xls_tp0 l_tp0 tp0 tp_b0 vddd vdda_ls_sw vssa level_shifter
+xls_tp1 l_tp1 tp1 tp_b1 vddd vdda_ls_sw vssa level_shifter
+xls_tp2 l_tp2 tp2 tp_b2 vddd vdda_ls_sw vssa level_shifter
+xls_tp3 l_tp3 tp3 tp_b3 vddd vdda_ls_sw vssa level_shifter
+xls_tp4 l_tp4 tp4 tp_b4 vddd vdda_ls_sw vssa level_shifter
+xls_tp5 l_tp5 tp5 tp_b5 vddd vdda_ls_sw vssa level_shifter
+xls_tp6 l_tp6 tp6 tp_b6 vddd vdda_ls_sw vssa level_shifter
 .ends column

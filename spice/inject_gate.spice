@@ -33,24 +33,3 @@ xw_db dump_b vssa cparasitic c=3f
 xw_f fire vssa cparasitic c=3f
 xw_d dump vssa cparasitic c=3f
 .ends inject_gate
-
-* inject gate of a pull-down cell with no pull-up partner (coarse and pedestal): the two nands
-* alone, sized as in inject_gate
-.subckt inject_gate_pd inj win dn dn_b fire_b dump_b vdda vssa
-xf_n1 fire_b inj f1 vssa sg13_hv_nmos w=1u l=0.45u
-xf_n2 f1 win f2 vssa sg13_hv_nmos w=1u l=0.45u
-xf_n3 f2 dn vssa vssa sg13_hv_nmos w=1u l=0.45u
-xf_p1 fire_b inj vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xf_p2 fire_b win vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xf_p3 fire_b dn vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-
-xd_n1 dump_b inj d1 vssa sg13_hv_nmos w=1u l=0.45u
-xd_n2 d1 win d2 vssa sg13_hv_nmos w=1u l=0.45u
-xd_n3 d2 dn_b vssa vssa sg13_hv_nmos w=1u l=0.45u
-xd_p1 dump_b inj vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xd_p2 dump_b win vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xd_p3 dump_b dn_b vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-
-xw_fb fire_b vssa cparasitic c=3f
-xw_db dump_b vssa cparasitic c=3f
-.ends inject_gate_pd

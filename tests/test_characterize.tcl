@@ -51,11 +51,5 @@ harness::expect_equal points_times $times {2170.0000n 2175.0000n 2180.0000n 3170
 harness::expect_equal points_source [lindex [split $text \n] 0] {vpace pace 0 pwl(0 0}
 harness::expect_equal points_default [llength [regexp -all -inline {[0-9.]+n} [characterize::close_points {1}]]] 29
 
-# an inverting output cell takes the complement of every logic waveform
-harness::expect_equal complement_pulse [characterize::complement {pwl(0 0 2.0000u 0 2.0010u {vddd})}] {pwl(0 {vddd} 2.0000u {vddd} 2.0010u 0)}
-harness::expect_equal complement_high [characterize::complement {pwl(0 {vddd} 1.0000u {vddd} 1.0010u 0)}] {pwl(0 0 1.0000u 0 1.0010u {vddd})}
-harness::expect_equal complement_low [characterize::complement 0] {{vddd}}
-harness::expect_error complement_analog {characterize::complement {pwl(0 0.6 1u 0.7)}} {not a logic level}
-harness::expect_error complement_garbled {characterize::complement {sin(0 1 1meg)}} {not a logic waveform}
 
 harness::finish

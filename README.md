@@ -96,9 +96,22 @@ The preamplifier tail (0.5 uA for 29 cycles) and the level shifters dominate. Th
 
 ## Run time
 
-The clean-clone run of 2026-12-20 at commit 404693b took 91 min for the whole `.ci/run` on eight cores, with the seven column runs sharing them with the other benches. A column run took 50 to 56 min for its transistor part (20 us in power-down, the wake-up and four conversions, 198.5 us of simulated time) and about 12 min for its bias and model runs. That is more than the 15 min a run that the design review budgeted, the 20 min asked of a column run and the 30 min aimed at for CI, and all stand in `signoff/pending`. A transistor run at tt, 27 C takes about 480 000 Newton iterations over 99 000 accepted timepoints, and each iteration evaluates about 780 PSP devices.
+A column job is the bias run (and, where its first guess of a line lies outside its two settings, a refining bias run), the model run, the model's calibration and the transistor run, which covers 20 us in power-down, the 25 wake-up cycles and four conversions (198.5 us). The transistor run solves with KLU (Sparse 1.3 factorizes about 60 times slower at -20 C), trtol 7 (the bridges would lower it to 1), chgtol 1e-15, a 1 fS shunt on every node and a 100 ns step limit. Every cycle that fires cells gets a breakpoint every 5 ns from 25 ns before the earliest window close that the bias run timed to 20 ns after the latest, and the 60 ns after pd falls get one every 1 ns, because a Newton step that fails across such an event is never recovered (design notes, Column run). The block runs take the same breakpoints and the default chgtol, and the bias run places them from 110 to 250 ns until it has timed the close.
 
-The bench solves with KLU, because Sparse 1.3 factorizes about 60 times slower at -20 C, with trtol 7 (the bridges would lower it to 1), chgtol 1e-16, a 1 fS shunt on every node and a 100 ns step limit. Before this, the runs at tt and ss, -20 C stopped with "timestep too small" at a window's close, and so did every run with trtol above 1 (see Column run in the design notes).
+The table compares transistor runs outside signoff at fixed lines and trims, those of the clean-clone run at commit 404693b (tt, 27 C: vb_pd 1.038 V, vb_pu 0.596 V, trims 63 and 44; ss, -20 C: 1.154 V, 0.330 V, 79 and 56), run on 2026-12-21 on eight cores with seven to ten simulations sharing them, so the CPU minutes are those of a loaded machine.
+
+| run | corner | codes | accepted timepoints | rejected | Newton iterations | CPU |
+|---|---|---|---|---|---|---|
+| circuit and settings of commit ec7aa1c (chgtol 1e-16) | tt, 27 C | 11, 328, 648, 968 | 98,869 | 38,751 | 464,030 | 74.9 min |
+| the same circuit at the default chgtol with breakpoints from 110 to 250 ns | tt, 27 C | 11, 328, 647, 967 | 44,133 | 11,879 | 218,524 | 36.3 min |
+| this release | tt, 27 C | FINAL_TT_CODES | FINAL_TT_ACC | FINAL_TT_REJ | FINAL_TT_NEWTON | FINAL_TT_CPU |
+| circuit and settings of commit ec7aa1c (chgtol 1e-16) | ss, -20 C | 10, 324, 639, 948 | 99,741 | 38,392 | 452,600 | 72.4 min |
+| the same circuit at the default chgtol with breakpoints from 110 to 250 ns | ss, -20 C | 10, 324, 637, 947 | 44,314 | 12,085 | 209,413 | 34.7 min |
+| this release | ss, -20 C | FINAL_SS_CODES | FINAL_SS_ACC | FINAL_SS_REJ | FINAL_SS_NEWTON | FINAL_SS_CPU |
+
+On the same circuit the solver settings alone moved the codes by at most one at tt, 27 C and by two at ss, -20 C (the third code, 637 against 639). This release also opens the window after both reset edges (design review, D1), which moves the charge of every pull-down cell, so its codes are not expected to match the earlier circuit's. A run of this release at the default chgtol stopped at ss, -20 C 10 ns after the edge that starts cycle 28, where the latch and its shifters switch, so the transistor run keeps chgtol 1e-15. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, so the runs keep the sign-off's 1e-4.
+
+CI_RUN_TIME
 
 ## Getting started
 
@@ -128,6 +141,18 @@ Both commands build the netlists from the schematics and compile the RTL first. 
 | code[9:0], code_valid | out | vddd | result, valid from cycle 28 until the next start |
 | busy, trim_flag | out | vddd | conversion or calibration running; a trim at 0 or 127 |
 | row_rst, row_tx | out | vddd | pixel reset and transfer timing |
+
+## Bias lines
+
+The ci-cells switch their cascode gates between the bias line and a rail, because a switch above the cascode would leave a mid node whose charge follows the output level (design notes). Each firing therefore draws about 6.3 fF a unit of gate charge from vb_pd or vb_pu, and every figure in this document holds with each line driven through 10 kOhm a column and decoupled by 0.6 pF inside the column (xdecap_pd and xdecap_pu). The cidac bench at tt fires the 64 cells with other source impedances a column:
+
+| source impedance a column | pull-down 64 | pull-up 64 |
+|---|---|---|
+| 1 kOhm | LINE_PD1K | LINE_PU1K |
+| 10 kOhm | reference | reference |
+| 100 kOhm | LINE_PD100K | LINE_PU100K |
+
+LINE_RUN
 
 ## Conversion
 
@@ -163,7 +188,7 @@ The real-number model (model/acacolumnsar_model.sv) is a charge model of the c-c
 
 The column bench runs the model's calibration at each corner before the transistor run. Both block simulations run the column subcircuit itself, driven through the sequencer's output cells from scripted logic levels instead of the sequencer, so that every control reaches the cells through the column's own level shifters, headers and inject window:
 
-1. A bias run fires a 32-unit pull-down and pull-up at two settings of each bias line and interpolates vb_pd to a column LSB of 505 uV and vb_pu to the same step.
+1. A bias run fires a 32-unit pull-down and pull-up at two settings of each bias line, interpolates vb_pd to a column LSB of 505 uV and vb_pu to the same step, and times the inject window's close for the breakpoints of the later runs.
 2. A model run at those lines takes the conversion's front end through sampling, auto-zero and the xu lift, then fires the pedestal and coarse cells at codes 64, 0 and 127, the 32-unit cells and the two pull-up groups, and measures alpha with a 60 mV pixel step.
 3. The model, with those parameters, runs the sequencer's calibration, and converts the four nominal drops.
 4. The transistor column runs with those bias lines and the found trims as the sequencer's initial state.
@@ -174,12 +199,12 @@ The model's comparator noise is the noise bench's preamplifier figure at tt (149
 
 | folder | contents |
 |---|---|
-| cells/ | the nine xschem leaf cells, each device with the reason for its size |
+| cells/ | the ten xschem leaf cells, each device with the reason for its size |
 | spice/ | the c-ciDAC, the inject gate, the comparator and the column as hand-written SPICE above the leaf cells |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model of the column and the Icarus harness of its calibration |
 | benches/ | ngspice decks and the Tcl command benches |
-| scripts/ | measurement code (ngspice log reader, least-squares fit), the block simulations and the model's calibration run of the column bench, and the crossed-corner run |
+| scripts/ | measurement code (ngspice log reader, least-squares fit, the cidac bench's figures, the replay of the sequencer), the block simulations and the model's calibration run of the column bench, and the crossed-corner run |
 | crossed/ | the configuration of the crossed corners, which CI does not run |
 | tests/ | the project's tests; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -117,15 +117,15 @@ Runs with trtol above 1, and every run at ss and tt, -20 C, stopped with "timest
 
 Until this release the bench ran with chgtol 1e-16 C, so that the small logic nodes limited the step before they flipped, and a 20 fF capacitor on the detector node a_b. That costs about 1,030 timepoints an injecting cycle against about 450 at the default chgtol. With the default chgtol, block runs of the column subcircuit (PWL-driven, no XSPICE device) stopped at the first or second close at tt, ss and ff. The circuit changes tried against it were: a lift of 15 or 64 units in place of 127 (stopped at the first and second close), a detector whose output is a nor of the first inverter's output and the inverted start, with 1 fF and with 30 fF on that inverter's output (stopped at ff, 70 C and at every corner), cascode gate pull-offs 3 um long instead of 0.5 um, so that a gate cannot switch inside one short step (40 firings passed at tt, but a run stopped at 10.2 us at ff, 70 C and at 24.2 us at ss, -20 C), and 4 pF of decoupling on vb_pd, vb_pu and the ci-cell rail (stopped at ss, -20 C). A 5 ns step limit passed.
 
-The close lies within the 120 to 240 ns that the window_length row allows, so the column and block runs now place a breakpoint every 5 ns around it in every cycle that fires cells, and solve with the default chgtol. The bias run places them from 110 to 250 ns and times the close (50 % of win), and the model run and the transistor run then place them from 25 ns before the earliest close to 20 ns after the latest. Each breakpoint starts the integration again at first order with a short step, so no step near the close is longer than about 2 ns. A column-subcircuit run of 40 firings (lift, coarse, pedestal and every fine weight) passed with these breakpoints at tt, 27 C, ss, -20 C and ff, 70 C, where every earlier variant had stopped. The default chgtol and the breakpoints moved the codes of the column at tt, 27 C by at most one against chgtol 1e-16 at the same lines and trims (see the README's run time).
+The close lies within the 120 to 240 ns that the window_length row allows, so the column and block runs now place a breakpoint every 5 ns around it in every cycle that fires cells, and solve with the default chgtol. The bias run places them from 110 to 250 ns and times the close (50 % of win), and the model run and the transistor run then place them from 25 ns before the earliest close to 20 ns after the latest. Each breakpoint starts the integration again at first order with a short step, so no step near the close is longer than about 2 ns. A column-subcircuit run of 40 firings (lift, coarse, pedestal and every fine weight) passed with these breakpoints at tt, 27 C, ss, -20 C and ff, 70 C, where every earlier variant had stopped. On the circuit of the previous release, at the same lines and trims, the default chgtol with the breakpoints moved the codes by at most one at tt, 27 C and by two (one code) at ss, -20 C against chgtol 1e-16, and took 2.1 times fewer Newton iterations (README, run time). The transistor run of this release still stopped at the default chgtol at ss, -20 C, 10 ns after the clock edge that starts cycle 28, where the latch and its shifters switch while the step grows again after the edge. The transistor run therefore keeps chgtol 1e-15, which the previous release had passed everywhere but at a window close, and the block runs, which strobe no latch, take the default. The transistor run also places a breakpoint every 1 ns for 60 ns after pd falls, where every header, rail and shifter of the column comes up at once and where inverter output cells had stopped the runs at ff (next sections).
 
 The transistor run was also tried at reltol 1e-3, which takes 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9 codes against 1e-4 (965 against 974), so the bench keeps the sign-off's 1e-4.
 
-### Output cells of the sequencer
-The sequencer's 32 output cells were sg13g2_buf_1, because sg13g2_inv_1 behind an inverted bridge stopped the run at a clock edge (108.5 us, tt, 27 C, chgtol 1e-15). With the breakpoints around the window's close the inverters pass, and the benches now drive the shifters through sg13g2_inv_1 from an inverting bridge, which saves 64 devices that every Newton iteration evaluates.
+### Inverter output cells stopped the run at ff
+The sequencer's 32 output cells stay sg13g2_buf_1. sg13g2_inv_1 behind an inverting bridge would save 64 devices that every Newton iteration evaluates, and they ran at tt and ss, but at ff, -20 and 70 C the transistor run stopped 5 ns after pd falls ("trouble with node vddd"), also with a breakpoint every 1 ns there and with 9.6 pF on each bench supply node (probe runs of 2026-12-21). Earlier, inverters had stopped a run at tt, 27 C at a clock edge (108.5 us, chgtol 1e-15).
 
-### Unused shifter outputs
-Twenty-six level shifters drove a second output that no cell takes (the inverse of every inject line, of the 14 trim bits, of clk_cmp, of pd_h and of rst_cd_b). Each carried two devices that switch with it and that every iteration evaluates. Those controls now use level_shifter_1, the same shifter with its non-inverting output only, and the coarse and pedestal cells, which have no pull-up partner, take an inject gate without the true outputs (inject_gate_pd). The column lost 60 of its 670 hv devices, and the level_shifter bench reads the single-output shifter's flip with the others (8.26 ns against 8.34 ns at ss, 1.65 V, 1.08 V).
+### Single-output shifters broke the operating point at ff, 70 C
+Twenty-six level shifters drive a second output that no cell takes (the inverse of every inject line, of the 14 trim bits, of clk_cmp, of pd_h and of rst_cd_b), and the coarse and pedestal inject gates drive true outputs that no pull-up cell takes. A single-output copy of the shifter and a pull-down-only inject gate would have removed 60 hv devices, and the copy flipped within the shifter's own times at ss and at the four crossings, but with the buffer output cells the column's operating point at ff, 70 C then failed gmin and source stepping (probe run of 2026-12-21), so both stay as they were.
 
 ## Calibration
 
