@@ -24,7 +24,7 @@ acacolumnsar is one column of a 10-bit column-parallel charge-injection SAR ADC 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, except where a row says that it comes from the model. Nothing is extracted yet. The limits are the specification's, or the project's own where the row says so. Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository at commit 404693b, as `.ci/run` runs it, on 2026-12-20. Everything that it did not meet is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic with estimated wire loads, except where a row says that it comes from the model. Nothing is extracted yet. The limits are the specification's, or the project's own where the row says so. Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository at commit 404693b, as `.ci/run` runs it, on 2026-12-20. That run is of the previous release. This release opens the inject window after both reset edges, runs the column and block simulations with new solver settings (Run time) and fires the cidac bench's cells through the column, and no clean-clone run of `.ci/run` was made on it in the session that built it, so the figures of this release that were run stand in the section below the tables, each with its run. Everything that was not met is listed in `signoff/pending` with its reason.
 
 At each corner the column bench first runs the bias and model runs, then the model's calibration, and then the transistor column with the lines and trims that it found. The column converts four column-line drops (0 to 98 % of full scale) after 20 us in power-down and the 25 wake-up cycles:
 
@@ -94,9 +94,33 @@ The energy of a conversion at tt splits by supply strap as follows (column bench
 
 The preamplifier tail (0.5 uA for 29 cycles) and the level shifters dominate. The first cut's 116 pJ had 31 pJ in the starved-inverter window and 18 pJ in the dn lines, which loaded the select devices of every unit.
 
+### This release
+
+The transistor column at fixed lines and trims (Run time) read REL_CODES_TEXT.
+
+The cidac bench now fires every cell through the column's own shifters, window and inject gates (design review, D1), at the lines of its bias run. It prints every fine weight in unit cells, and two project rows were added: cidac_fine_weights holds each weight within 0.1 unit of its multiple, and cidac_window_delay holds the unit and 32-unit charges within 0.1 % when the window starts a further 11 to 12 ns later. The figures come from the clean-clone run of `.ci/run` of 2026-12-21 at commit 6bc37f6, whose benches drove the column through inverter output cells, since replaced by the buffers again (design notes):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vb_pd, vb_pu (V) | 1.0492, 0.5969 | 1.1524, 0.3424 | 0.9385, 0.8604 |
+| coarse_spread_pct (at most 0.25) | 0.317 | 0.374 | 0.282 |
+| coarse_trim_low, coarse_trim_high (%) | -15.61, +15.10 | -14.28, +13.86 | -17.12, +16.49 |
+| pedestal_lsb (110 to 130) | 117.2 | 112.0 | 123.4 |
+| pu_pd_error_pct (within 2) | -0.004 | +0.030 | +0.050 |
+| xd_floor_margin_mv (at least 100) | 129.4 | -98.1 | 365.2 |
+| fine_weight_error_units (at most 0.1) | 0.788 | 0.688 | 0.958 |
+| window_delay_shift_pct (at most 0.1) | not run | 0.661 (12.4 ns later) | 0.753 (10.9 ns later) |
+| lsb_uv, coarse_lsb, window_ns | 505.0, 111.9, 187.8 | 501.9, 107.7, 181.1 | 503.7, 116.7, 197.9 |
+
+The pedestal, both coarse-trim rows and cidac_pu_pd are met at every corner. The coarse spread, the xd floor at ss, the fine weights and the window delay are not met and stand in `signoff/pending`. The 64 cells read 0.66 to 0.96 unit short, partly because the bench's in_dac steps carry the preamplifier's input nonlinearity near balance (design notes).
+
+The column bench records the sequencer's d_cosim inputs and outputs (events.vcd in the run folder) and replays the RTL in Icarus from the recorded inputs with the run's trims. It fails if any output differs in value, or an edge by more than 1 ns, and prints time_reversals, replay_mismatches and replay_largest_shift_ns (design review, D6).
+
+The level_shifter and powerdown benches were run at the four crossed corners on this release (signoff sim of the crossed configuration, 2026-12-21) and read as in the crossed-corner report (5.64 to 7.79 ns, 0.038 to 1.00 nA). The cidac bench was not run at the crossings, because it takes longer than the crossed run allows (`signoff/pending`, crossed-corners).
+
 ## Run time
 
-A column job is the bias run (and, where its first guess of a line lies outside its two settings, a refining bias run), the model run, the model's calibration and the transistor run, which covers 20 us in power-down, the 25 wake-up cycles and four conversions (198.5 us). The transistor run solves with KLU (Sparse 1.3 factorizes about 60 times slower at -20 C), trtol 7 (the bridges would lower it to 1), chgtol 1e-15, a 1 fS shunt on every node and a 100 ns step limit. Every cycle that fires cells gets a breakpoint every 5 ns from 25 ns before the earliest window close that the bias run timed to 20 ns after the latest, and the 60 ns after pd falls get one every 1 ns, because a Newton step that fails across such an event is never recovered (design notes, Column run). The block runs take the same breakpoints and the default chgtol, and the bias run places them from 110 to 250 ns until it has timed the close.
+A column job is the bias run (and, where its first guess of a line lies outside its two settings, a refining bias run), the model run, the model's calibration and the transistor run, which covers 20 us in power-down, the 25 wake-up cycles and four conversions (198.5 us). The transistor run solves with KLU (Sparse 1.3 factorizes about 60 times slower at -20 C), trtol 7 (the bridges would lower it to 1), chgtol 1e-15, a 1 fS shunt on every node and a 100 ns step limit. Every cycle that fires cells gets a breakpoint every 5 ns from 25 ns before the earliest window close that the bias run timed to 20 ns after the latest, and the 60 ns after pd falls get one every 1 ns, because a Newton step that fails across such an event is never recovered (design notes, Column run). The block runs take the same breakpoints at the default chgtol, and the bias run places them from 110 to 250 ns until it has timed the close.
 
 The table compares transistor runs outside signoff at fixed lines and trims, those of the clean-clone run at commit 404693b (tt, 27 C: vb_pd 1.038 V, vb_pu 0.596 V, trims 63 and 44; ss, -20 C: 1.154 V, 0.330 V, 79 and 56), run on 2026-12-21 on eight cores with seven to ten simulations sharing them, so the CPU minutes are those of a loaded machine.
 
@@ -104,14 +128,14 @@ The table compares transistor runs outside signoff at fixed lines and trims, tho
 |---|---|---|---|---|---|---|
 | circuit and settings of commit ec7aa1c (chgtol 1e-16) | tt, 27 C | 11, 328, 648, 968 | 98,869 | 38,751 | 464,030 | 74.9 min |
 | the same circuit at the default chgtol with breakpoints from 110 to 250 ns | tt, 27 C | 11, 328, 647, 967 | 44,133 | 11,879 | 218,524 | 36.3 min |
-| this release | tt, 27 C | FINAL_TT_CODES | FINAL_TT_ACC | FINAL_TT_REJ | FINAL_TT_NEWTON | FINAL_TT_CPU |
+| this release (commit b02e8b2) | tt, 27 C | REL_TT |
 | circuit and settings of commit ec7aa1c (chgtol 1e-16) | ss, -20 C | 10, 324, 639, 948 | 99,741 | 38,392 | 452,600 | 72.4 min |
 | the same circuit at the default chgtol with breakpoints from 110 to 250 ns | ss, -20 C | 10, 324, 637, 947 | 44,314 | 12,085 | 209,413 | 34.7 min |
-| this release | ss, -20 C | FINAL_SS_CODES | FINAL_SS_ACC | FINAL_SS_REJ | FINAL_SS_NEWTON | FINAL_SS_CPU |
+| this release (commit b02e8b2) | ss, -20 C | REL_SS |
 
-On the same circuit the solver settings alone moved the codes by at most one at tt, 27 C and by two at ss, -20 C (the third code, 637 against 639). This release also opens the window after both reset edges (design review, D1), which moves the charge of every pull-down cell, so its codes are not expected to match the earlier circuit's. A run of this release at the default chgtol stopped at ss, -20 C 10 ns after the edge that starts cycle 28, where the latch and its shifters switch, so the transistor run keeps chgtol 1e-15. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, so the runs keep the sign-off's 1e-4.
+On the same circuit the solver settings alone moved the codes by at most one at tt, 27 C and by two at ss, -20 C (the third code, 637 against 639). This release also opens the window after both reset edges (design review, D1), which moves the charge of every pull-down cell, so its codes are not expected to match the earlier circuit's. The default chgtol in the transistor run stopped at ss, -20 C 10 ns after the edge that starts cycle 28, where the latch and its shifters switch, so the run keeps chgtol 1e-15. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, so the runs keep the sign-off's 1e-4. Inverter output cells and single-output shifters, 124 devices fewer, stopped the runs at ff (design notes).
 
-CI_RUN_TIME
+The block runs took about 2 min for the bias run and 3 min for the model run at tt, 27 C in a `signoff sim` of the column bench on 2026-12-21 at commit 8163acf, and at ss, -20 C 5 min for the two bias runs and 4 min for the model run at commit df25fb2, both with the inverter output cells that were later dropped and with other simulations on the machine. Before, they took about 12 min. The cidac bench took 44 to 46 min of wall time a corner in the clean-clone run of 2026-12-21 at commit 6bc37f6 with eight simulations on eight cores. No clean-clone run of `.ci/run` was made on this release, so its time against the 60 min aimed at is not known, and .ci/run now prints the CPU time of every process of `signoff run` for that record. Both stand in `signoff/pending` (column-run-time, cidac-run-time).
 
 ## Getting started
 
@@ -148,11 +172,11 @@ The ci-cells switch their cascode gates between the bias line and a rail, becaus
 
 | source impedance a column | pull-down 64 | pull-up 64 |
 |---|---|---|
-| 1 kOhm | LINE_PD1K | LINE_PU1K |
+| 1 kOhm | +0.9 % | +0.9 % |
 | 10 kOhm | reference | reference |
-| 100 kOhm | LINE_PD100K | LINE_PU100K |
+| 100 kOhm | -21.2 % | -19.9 % |
 
-LINE_RUN
+The charges are against those at 10 kOhm in the same run (cidac bench at tt in the clean-clone run of 2026-12-21 at commit 6bc37f6). Only these ratios are meaningful, because each section's own unit step reads about 5 % low in that bench (design notes). A line of 1 kOhm a column moves the 64 cells by under 1 %, and one of 100 kOhm loses a fifth of their charge.
 
 ## Conversion
 
