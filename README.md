@@ -135,7 +135,7 @@ The table compares transistor runs outside signoff at fixed lines and trims, tho
 
 On the same circuit the solver settings alone moved the codes by at most one at tt, 27 C and by two at ss, -20 C (the third code, 637 against 639). This release also opens the window after both reset edges (design review, D1), which moves the charge of every pull-down cell, so its codes are not expected to match the earlier circuit's. The default chgtol in the transistor run stopped at ss, -20 C 10 ns after the edge that starts cycle 28, where the latch and its shifters switch, so the run keeps chgtol 1e-15. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, so the runs keep the sign-off's 1e-4. Inverter output cells and single-output shifters, 124 devices fewer, stopped the runs at ff (design notes).
 
-The block runs took about 2 min for the bias run and 3 min for the model run at tt, 27 C in a `signoff sim` of the column bench on 2026-12-21 at commit 8163acf, and at ss, -20 C 5 min for the two bias runs and 4 min for the model run at commit df25fb2, both with the inverter output cells that were later dropped and with other simulations on the machine. Before, they took about 12 min. The cidac bench took 44 to 46 min of wall time a corner in the clean-clone run of 2026-12-21 at commit 6bc37f6 with eight simulations on eight cores. No clean-clone run of `.ci/run` was made on this release, so its time against the 60 min aimed at is not known, and .ci/run now prints the CPU time of every process of `signoff run` for that record. Both stand in `signoff/pending` (column-run-time, cidac-run-time). The planted fault (the coarse trim bank on xc) reran the cidac bench at every corner, which would now add about 45 min to CI, so it is caught by the matching bench's coarse step instead: ten samples at tt read 67.1 to 67.9 LSB with the fault, against 98.6 to 125.4 LSB (`signoff sim` of the matching bench on a patched copy, 2026-12-21).
+The block runs took about 2 min for the bias run and 3 min for the model run at tt, 27 C in a `signoff sim` of the column bench on 2026-12-21 at commit 8163acf, and at ss, -20 C 5 min for the two bias runs and 4 min for the model run at commit df25fb2, both with the inverter output cells that were later dropped and with other simulations on the machine. Before, they took about 12 min. The cidac bench took 44 to 46 min of wall time a corner in the clean-clone run of 2026-12-21 at commit 6bc37f6 with eight simulations on eight cores. No clean-clone run of `.ci/run` was made on this release, so its time against the 60 min aimed at is not known, and .ci/run now prints the CPU time of every process of `signoff run` for that record. Both stand in `signoff/pending` (column-run-time, cidac-run-time). The planted fault (the coarse trim bank on xc) reran the cidac bench at every corner, which would now add about 45 min to CI, so it is caught by the matching bench's coarse step instead: ten samples at tt read 67.1 to 68.5 LSB with the fault, against 98.6 to 125.4 LSB (`signoff sim` of the matching bench on a patched copy, 2026-12-21).
 
 ## Getting started
 
