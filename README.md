@@ -96,7 +96,7 @@ The preamplifier tail (0.5 uA for 29 cycles) and the level shifters dominate. Th
 
 ### This release
 
-The transistor column at fixed lines and trims (Run time) read REL_CODES_TEXT.
+The transistor runs of this release at fixed lines and trims (Run time) at tt, 27 C and ss, -20 C, and at ff, -20 and 70 C with the lines and trims that the block runs and the model's calibration found there in the clean-clone run at commit 6bc37f6 (vb_pd 0.9385 V, vb_pu 0.8604 V, trims 37 and 24 at 70 C; 1.0574 V, 0.7670 V, 37 and 27 at -20 C), had not finished when this was written. They had run 39 min (tt, ss) and 46 min (ff) of CPU on 2026-12-21 at commit b02e8b2 without a stop, past the pd release and the first conversion's events where the inverter output cells had stopped the runs at ff. No column code of this release is given here for that reason.
 
 The cidac bench now fires every cell through the column's own shifters, window and inject gates (design review, D1), at the lines of its bias run. It prints every fine weight in unit cells, and two project rows were added: cidac_fine_weights holds each weight within 0.1 unit of its multiple, and cidac_window_delay holds the unit and 32-unit charges within 0.1 % when the window starts a further 11 to 12 ns later. The figures come from the clean-clone run of `.ci/run` of 2026-12-21 at commit 6bc37f6, whose benches drove the column through inverter output cells, since replaced by the buffers again (design notes):
 
@@ -128,10 +128,10 @@ The table compares transistor runs outside signoff at fixed lines and trims, tho
 |---|---|---|---|---|---|---|
 | circuit and settings of commit ec7aa1c (chgtol 1e-16) | tt, 27 C | 11, 328, 648, 968 | 98,869 | 38,751 | 464,030 | 74.9 min |
 | the same circuit at the default chgtol with breakpoints from 110 to 250 ns | tt, 27 C | 11, 328, 647, 967 | 44,133 | 11,879 | 218,524 | 36.3 min |
-| this release (commit b02e8b2) | tt, 27 C | REL_TT |
+| this release (commit b02e8b2) | tt, 27 C | not finished when this was written, after 39 min of CPU and with no stop | | | | more than 39 min |
 | circuit and settings of commit ec7aa1c (chgtol 1e-16) | ss, -20 C | 10, 324, 639, 948 | 99,741 | 38,392 | 452,600 | 72.4 min |
 | the same circuit at the default chgtol with breakpoints from 110 to 250 ns | ss, -20 C | 10, 324, 637, 947 | 44,314 | 12,085 | 209,413 | 34.7 min |
-| this release (commit b02e8b2) | ss, -20 C | REL_SS |
+| this release (commit b02e8b2) | ss, -20 C | not finished when this was written, after 39 min of CPU and with no stop | | | | more than 39 min |
 
 On the same circuit the solver settings alone moved the codes by at most one at tt, 27 C and by two at ss, -20 C (the third code, 637 against 639). This release also opens the window after both reset edges (design review, D1), which moves the charge of every pull-down cell, so its codes are not expected to match the earlier circuit's. The default chgtol in the transistor run stopped at ss, -20 C 10 ns after the edge that starts cycle 28, where the latch and its shifters switch, so the run keeps chgtol 1e-15. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, so the runs keep the sign-off's 1e-4. Inverter output cells and single-output shifters, 124 devices fewer, stopped the runs at ff (design notes).
 
