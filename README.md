@@ -96,7 +96,7 @@ The preamplifier tail (0.5 uA for 29 cycles) and the level shifters dominate. Th
 
 ### This release
 
-The transistor runs of this release at fixed lines and trims (Run time) at tt, 27 C and ss, -20 C, and at ff, -20 and 70 C with the lines and trims that the block runs and the model's calibration found there in the clean-clone run at commit 6bc37f6 (vb_pd 0.9385 V, vb_pu 0.8604 V, trims 37 and 24 at 70 C; 1.0574 V, 0.7670 V, 37 and 27 at -20 C), had not finished when this was written. They had run 39 min (tt, ss) and 46 min (ff) of CPU on 2026-12-21 at commit b02e8b2 without a stop, past the pd release and the first conversion's events where the inverter output cells had stopped the runs at ff. No column code of this release is given here for that reason.
+The transistor runs of this release at fixed lines and trims (Run time) at tt, 27 C and ss, -20 C, and at ff, -20 and 70 C with the lines and trims that the block runs and the model's calibration found there in the clean-clone run at commit 6bc37f6 (vb_pd 0.9385 V, vb_pu 0.8604 V, trims 37 and 24 at 70 C; 1.0574 V, 0.7670 V, 37 and 27 at -20 C), had not finished when this was written. They had run 39 min (tt, ss) and 46 min (ff) of CPU on 2026-12-21 at commit b02e8b2 without a stop, past the instants (20.2 and 49.0 us) where the inverter output cells had stopped the runs at ff. No column code of this release is given here for that reason.
 
 The cidac bench now fires every cell through the column's own shifters, window and inject gates (design review, D1), at the lines of its bias run. It prints every fine weight in unit cells, and two project rows were added: cidac_fine_weights holds each weight within 0.1 unit of its multiple, and cidac_window_delay holds the unit and 32-unit charges within 0.1 % when the window starts a further 11 to 12 ns later. The figures come from the clean-clone run of `.ci/run` of 2026-12-21 at commit 6bc37f6, whose benches drove the column through inverter output cells, since replaced by the buffers again (design notes):
 
