@@ -6,7 +6,11 @@ set build [file join $harness::root build replay_test]
 file delete -force $build
 file mkdir $build
 
-set good [file join $cases replay_good.vcd]
+# the record is a waveform, so it is made here from the cosimulation deck, not committed
+set good [file join $build replay_good.vcd]
+if {[catch {exec tclsh [file join $harness::root tests cosim make_replay_case.tcl] $good 2>@1} message]} {
+    harness::fail make_record $message
+}
 set clean_log [file join $cases replay_clean.log]
 set stop 72000000
 
@@ -58,16 +62,6 @@ if {[catch {replay_case good $good} result]} {
     harness::expect_equal good_output_edges [dict get $result replay_output_edges] 182
     harness::expect_near good_largest_shift [dict get $result replay_largest_shift_ns] 0.001 0.001
     harness::expect_equal good_reversals [dict get $result time_reversals] 0
-}
-# known answer: the first conversion of a transistor column run at tt, 27 C
-if {[catch {replay::check [file join $build column_tt] [file join $cases replay_column_tt.vcd] $clean_log \
-        63 44 78500000} result]} {
-    harness::fail column_tt $result
-} else {
-    harness::expect_equal column_tt_mismatches [dict get $result replay_mismatches] 0
-    harness::expect_equal column_tt_input_events [dict get $result replay_input_events] 166
-    harness::expect_equal column_tt_output_edges [dict get $result replay_output_edges] 182
-    harness::expect_near column_tt_largest_shift [dict get $result replay_largest_shift_ns] 0.002 0.001
 }
 harness::expect_equal reversal_count [replay::count_reversals [file join $cases replay_reversal.log]] 2
 

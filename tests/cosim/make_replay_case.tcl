@@ -1,4 +1,4 @@
-# Writes tests/cases/replay_good.vcd: the d_cosim inputs and outputs of the first
+# Writes a replay record (build/replay_test/replay_good.vcd unless a path is given): the d_cosim inputs and outputs of the first
 # 72 us of the sequencer cosimulation deck (trims 69 and 1, wake-up and one whole
 # conversion), recorded with eprvcd and renamed to the column deck's nodes.
 
@@ -56,6 +56,8 @@ foreach line $lines {
     }
     lappend out $line
 }
-set channel [open [file join $root tests cases replay_good.vcd] w]
+set target [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build replay_test replay_good.vcd]}]
+file mkdir [file dirname $target]
+set channel [open $target w]
 puts -nonewline $channel [string trimright [join $out \n]]\n
 close $channel
