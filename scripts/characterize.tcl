@@ -165,7 +165,7 @@ proc characterize::write_head {deck title header netlist root} {
 # every firing cell through their transitions at once. When Newton fails there it never
 # recovers, because the kit's compiled models restart from the failed iterate. A breakpoint
 # every 5 ns over the window's allowed length keeps the steps near the close to about 2 ns,
-# which every corner passes with the default chgtol (design notes). starts are the rising
+# which the block runs pass at every corner at the default chgtol (design notes). starts are the rising
 # edges of the firing cycles, us.
 proc characterize::close_points {starts {band {}} {name pace}} {
     variable close_band
