@@ -122,6 +122,8 @@ puts $deck ".include $netlist"
 foreach file {cidac comparator inject_gate column} {
     puts $deck ".include [file join $root spice $file.spice]"
 }
+# the trim shifters as their settled outputs (see the file): their bits never change here
+puts $deck ".include $characterize::static_trims"
 puts $deck ".param vddd=$vddd"
 puts $deck "
 * supplies; each vdda strap of the column has its own meter
@@ -187,9 +189,15 @@ foreach name [concat $control_names {code0 code1 code2 code3 code4 code5 code6 c
 puts $deck "abridge_out \[$digital\]\n+ \[$analog\] bridge_out"
 puts $deck ".model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)"
 
+# The trim register's bits reach the static view of the trim shifters straight from the
+# bridge, since that view only reads their level; every other control passes an output cell.
 puts $deck "\n* the sequencer's output cells on vddd"
 foreach name $control_names {
-    puts $deck "xbuf_$name l_$name b_$name vddd 0 sg13g2_buf_1"
+    if {[string match {t[cp][0-6]} $name]} {
+        puts $deck "rbuf_$name l_$name b_$name 1"
+    } else {
+        puts $deck "xbuf_$name l_$name b_$name vddd 0 sg13g2_buf_1"
+    }
 }
 
 puts $deck "
@@ -212,6 +220,17 @@ puts $deck [characterize::close_points $close_starts $band]
 # and every 1 ns for 60 ns after pd falls, when every header, rail and shifter of the column
 # comes up at once
 puts $deck [characterize::close_points [list $pd_end] {0 60 1} wake]
+# and every 2 ns for 30 ns after each clock edge of cycles 0 to 28, where the shifters, the
+# latch and its output switch: at the default chgtol a run at ss, -20 C had stopped 10 ns
+# after the rising edge that starts cycle 28, when the step had grown again after the edge
+set edges {}
+for {set j 0} {$j < $count} {incr j} {
+    for {set cycle 0} {$cycle <= 28} {incr cycle} {
+        lappend edges [expr {$first + $j * $period + $cycle}]
+    }
+}
+puts $deck [characterize::close_points $edges {0 30 2} rise]
+puts $deck [characterize::close_points $edges {500 530 2} fall]
 
 # measurements
 set meters {}
@@ -220,14 +239,12 @@ set t1 [expr {$first + $period}]
 set t2 [expr {$t1 + $period}]
 # Sparse 1.3 factorizes about 60 times slower at -20 C, so the run solves with KLU. The
 # bridges lower trtol to 1, and it goes back to 7. With KLU the operating point at tt,
-# 70 C needs the 1 fS shunt. The latch and its shifters switch a few ns after a clock edge,
-# when the step may have grown again, so the run keeps chgtol 1e-15: at the default one a
-# run at ss, -20 C stopped 10 ns after the edge that starts cycle 28.
+# 70 C needs the 1 fS shunt. With the breakpoints after the clock edges the run takes the
+# default chgtol, as the block runs do.
 puts $deck ".control
 set num_threads=1
 set xtrtol=7
 option klu
-option chgtol=1e-15
 option rshunt=1e15
 optran 1 1 1 0 0 0
 save v(col) v(b_code_valid) v(b_code0) v(b_code1) v(b_code2) v(b_code3) v(b_code4) v(b_code5) v(b_code6) v(b_code7) v(b_code8) v(b_code9)

@@ -3,6 +3,7 @@ powerdown bench: the column with pd asserted, supply and bias-line currents from
 .include spice/cidac.spice
 .include spice/comparator.spice
 .include spice/inject_gate.spice
+.include spice/trim_shifters.spice
 .include spice/column.spice
 .param vdd=1.8 vddd=1.2
 

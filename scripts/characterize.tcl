@@ -3,6 +3,9 @@
 # that the real-number model takes as its parameters
 
 namespace eval characterize {
+    # the static view of the trim shifters that every run here takes (see write_head)
+    variable static_trims [file join [file dirname [file dirname [file normalize [info script]]]] \
+                               benches trim_shifters_static.spice]
     # column LSB aimed at by vb_pd: 500 mV then spans 990 codes above the dark-code target,
     # which leaves about 25 codes below 1023 for the model's error against the transistors
     variable lsb_target 505e-6
@@ -104,7 +107,12 @@ xcol col dec vcm vbn vb_pd vb_pu
             return -code error "no waveform for $name"
         }
         puts $deck "vb_$name b_$name 0 [dict get $waves $name]"
-        puts $deck "xbuf_$name l_$name b_$name vddd 0 sg13g2_buf_1"
+        if {[string match {t[cp][0-6]} $name]} {
+            # a trim bit reaches the static view of its shifter directly
+            puts $deck "rbuf_$name l_$name b_$name 1"
+        } else {
+            puts $deck "xbuf_$name l_$name b_$name vddd 0 sg13g2_buf_1"
+        }
     }
     if {[dict exists $waves close_starts]} {
         set band {}
@@ -149,6 +157,8 @@ proc characterize::script {firings rst_cd_open az_open sample_open} {
     return $waves
 }
 
+# The trim shifters take their static view (see its file): in these runs the trim codes
+# change only while every node is reset, and the view reads the bits' logic levels.
 proc characterize::write_head {deck title header netlist root} {
     puts $deck $title
     puts $deck ".include $header"
@@ -156,6 +166,8 @@ proc characterize::write_head {deck title header netlist root} {
     foreach file {cidac comparator inject_gate column} {
         puts $deck ".include [file join $root spice $file.spice]"
     }
+    variable static_trims
+    puts $deck ".include $static_trims"
     puts $deck "* steps are read to about 0.1 % of 15 mV, so vntol is tighter than the sign-off default
 .option vntol=1e-7"
 }

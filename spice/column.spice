@@ -97,18 +97,7 @@ xls_inj3 l_inj3 inj3 inj_n3 vddd vdda_ls_sw vssa level_shifter
 xls_inj4 l_inj4 inj4 inj_n4 vddd vdda_ls_sw vssa level_shifter
 xls_inj5 l_inj5 inj5 inj_n5 vddd vdda_ls_sw vssa level_shifter
 xls_inj6 l_inj6 inj6 inj_n6 vddd vdda_ls_sw vssa level_shifter
-xls_tc0 l_tc0 tc0 tc_b0 vddd vdda_ls_sw vssa level_shifter
-xls_tc1 l_tc1 tc1 tc_b1 vddd vdda_ls_sw vssa level_shifter
-xls_tc2 l_tc2 tc2 tc_b2 vddd vdda_ls_sw vssa level_shifter
-xls_tc3 l_tc3 tc3 tc_b3 vddd vdda_ls_sw vssa level_shifter
-xls_tc4 l_tc4 tc4 tc_b4 vddd vdda_ls_sw vssa level_shifter
-xls_tc5 l_tc5 tc5 tc_b5 vddd vdda_ls_sw vssa level_shifter
-xls_tc6 l_tc6 tc6 tc_b6 vddd vdda_ls_sw vssa level_shifter
-xls_tp0 l_tp0 tp0 tp_b0 vddd vdda_ls_sw vssa level_shifter
-xls_tp1 l_tp1 tp1 tp_b1 vddd vdda_ls_sw vssa level_shifter
-xls_tp2 l_tp2 tp2 tp_b2 vddd vdda_ls_sw vssa level_shifter
-xls_tp3 l_tp3 tp3 tp_b3 vddd vdda_ls_sw vssa level_shifter
-xls_tp4 l_tp4 tp4 tp_b4 vddd vdda_ls_sw vssa level_shifter
-xls_tp5 l_tp5 tp5 tp_b5 vddd vdda_ls_sw vssa level_shifter
-xls_tp6 l_tp6 tp6 tp_b6 vddd vdda_ls_sw vssa level_shifter
+* the trim bits, static through every conversion, in a block of their own
+xls_trim l_tc0 l_tc1 l_tc2 l_tc3 l_tc4 l_tc5 l_tc6 l_tp0 l_tp1 l_tp2 l_tp3 l_tp4 l_tp5 l_tp6
++ tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6 vddd vdda_ls_sw vssa trim_shifters
 .ends column

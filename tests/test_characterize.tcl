@@ -51,5 +51,35 @@ harness::expect_equal points_times $times {2170.0000n 2175.0000n 2180.0000n 3170
 harness::expect_equal points_source [lindex [split $text \n] 0] {vpace pace 0 pwl(0 0}
 harness::expect_equal points_default [llength [regexp -all -inline {[0-9.]+n} [characterize::close_points {1}]]] 29
 
+# every deck of the column subcircuit takes the static view of the trim shifters, which
+# defines the block that the column instantiates, and the trim bits reach it without
+# output cells while every other control passes one
+harness::expect_equal static_view_exists [file exists $characterize::static_trims] 1
+set handle [open $characterize::static_trims r]
+set view [read $handle]
+close $handle
+set handle [open [file join $harness::root spice column.spice] r]
+set column [read $handle]
+close $handle
+harness::expect_equal static_view_defines [regexp -line {^\.subckt trim_shifters } $view] 1
+harness::expect_equal column_uses_block [regexp -line {^\+ .* trim_shifters$} $column] 1
+harness::expect_equal static_view_bits [regexp -all -line {^b(tc|tp)[0-6] } $view] 14
+set folder [file join $harness::root build characterize_test]
+file delete -force $folder
+file mkdir $folder
+set deck [open [file join $folder core.sp] w]
+characterize::write_head $deck "core" header.spice cells.spice $harness::root
+set waves [characterize::script {{5 inj5 1}} 4.0 4.5 6.0]
+set waves [dict merge $waves [characterize::trim_waves tc {64}] [characterize::trim_waves tp {64}]]
+characterize::column_core $deck $waves 1.8
+close $deck
+set handle [open [file join $folder core.sp] r]
+set text [read $handle]
+close $handle
+harness::expect_equal core_includes_view [expr {[string first ".include $characterize::static_trims" $text] >= 0}] 1
+harness::expect_equal core_view_once [llength [regexp -all -inline {trim_shifters_static} $text]] 1
+harness::expect_equal core_no_shifter_file [regexp {spice/trim_shifters\.spice} $text] 0
+harness::expect_equal core_trim_direct [regexp -all -line {^rbuf_t[cp][0-6] l_t[cp][0-6] b_t[cp][0-6] 1$} $text] 14
+harness::expect_equal core_output_cells [regexp -all -line {^xbuf_\w+ .* sg13g2_buf_1$} $text] 18
 
 harness::finish

@@ -120,22 +120,24 @@ The level_shifter and powerdown benches were run at the four crossed corners on 
 
 ## Run time
 
-A column job is the bias run (and, where its first guess of a line lies outside its two settings, a refining bias run), the model run, the model's calibration and the transistor run, which covers 20 us in power-down, the 25 wake-up cycles and four conversions (198.5 us). The transistor run solves with KLU (Sparse 1.3 factorizes about 60 times slower at -20 C), trtol 7 (the bridges would lower it to 1), chgtol 1e-15, a 1 fS shunt on every node and a 100 ns step limit. Every cycle that fires cells gets a breakpoint every 5 ns from 25 ns before the earliest window close that the bias run timed to 20 ns after the latest, and the 60 ns after pd falls get one every 1 ns, because a Newton step that fails across such an event is never recovered (design notes, Column run). The block runs take the same breakpoints at the default chgtol, and the bias run places them from 110 to 250 ns until it has timed the close.
+A column job is the bias run (and, where its first guess of a line lies outside its two settings, a refining bias run), the model run, the model's calibration and the transistor run, which covers 20 us in power-down, the 25 wake-up cycles and four conversions (198.5 us). The transistor run solves with KLU (Sparse 1.3 factorizes about 60 times slower at -20 C), trtol 7 (the bridges would lower it to 1), the default chgtol, a 1 fS shunt on every node and a 100 ns step limit. Every cycle that fires cells gets a breakpoint every 5 ns from 25 ns before the earliest window close that the bias run timed to 20 ns after the latest, the 60 ns after pd falls get one every 1 ns, and the 30 ns after every rising and falling clock edge of cycles 0 to 28 one every 2 ns, because a Newton step that fails across such an event is never recovered (design notes, Column run). The block runs take the window-close breakpoints at the default chgtol, and the bias run places them from 110 to 250 ns until it has timed the close. The 14 trim shifters, whose bits hold still in the transistor run and change only during resets in the block and cidac runs, take a static view (the shifter's rail or 0 behind 4 kOhm) in every run of the column subcircuit; the powerdown bench keeps them on transistors.
 
-The table compares transistor runs outside signoff at fixed lines and trims, those of the clean-clone run at commit 404693b (tt, 27 C: vb_pd 1.038 V, vb_pu 0.596 V, trims 63 and 44; ss, -20 C: 1.154 V, 0.330 V, 79 and 56), run on 2026-12-21 on eight cores with seven to ten simulations sharing them, so the CPU minutes are those of a loaded machine.
+The table compares transistor runs outside signoff at fixed lines and trims. The first rows are at the lines and trims of the clean-clone run at commit 404693b (tt, 27 C: vb_pd 1.038 V, vb_pu 0.596 V, trims 63 and 44; ss, -20 C: 1.154 V, 0.330 V, 79 and 56), the others at those of the clean-clone run at commit 6bc37f6 (tt, 27 C: 1.0492 V, 0.5969 V, 55 and 36; ss, -20 C: 1.1524 V, 0.3424 V, 73 and 49). They ran on 2026-12-21 on eight cores with six to ten simulations sharing them, so the CPU minutes are those of a loaded machine.
 
 | run | corner | codes | accepted timepoints | rejected | Newton iterations | CPU |
 |---|---|---|---|---|---|---|
-| circuit and settings of commit ec7aa1c (chgtol 1e-16) | tt, 27 C | 11, 328, 648, 968 | 98,869 | 38,751 | 464,030 | 74.9 min |
-| the same circuit at the default chgtol with breakpoints from 110 to 250 ns | tt, 27 C | 11, 328, 647, 967 | 44,133 | 11,879 | 218,524 | 36.3 min |
-| this release (commit b02e8b2) | tt, 27 C | not finished when this was written, after 39 min of CPU and with no stop | | | | more than 39 min |
-| circuit and settings of commit ec7aa1c (chgtol 1e-16) | ss, -20 C | 10, 324, 639, 948 | 99,741 | 38,392 | 452,600 | 72.4 min |
-| the same circuit at the default chgtol with breakpoints from 110 to 250 ns | ss, -20 C | 10, 324, 637, 947 | 44,314 | 12,085 | 209,413 | 34.7 min |
-| this release (commit b02e8b2) | ss, -20 C | not finished when this was written, after 39 min of CPU and with no stop | | | | more than 39 min |
+| circuit and settings of commit ec7aa1c (chgtol 1e-16), 404693b lines | tt, 27 C | 11, 328, 648, 968 | 98,869 | 38,751 | 464,030 | 74.9 min |
+| the same circuit at the default chgtol with breakpoints from 110 to 250 ns, 404693b lines | tt, 27 C | 11, 328, 647, 967 | 44,133 | 11,879 | 218,524 | 36.3 min |
+| circuit and settings of commit f83bbc5 (chgtol 1e-15, trim shifters on transistors), 6bc37f6 lines | tt, 27 C | 13, 331, 653, 972 | 69,543 | 25,034 | 343,875 | 59.6 min |
+| this release (static trim view, default chgtol, clock-edge breakpoints), 6bc37f6 lines | tt, 27 C | 13, 331, 652, 971 | 53,269 | 11,856 | 241,311 | 31.9 min |
+| circuit and settings of commit ec7aa1c (chgtol 1e-16), 404693b lines | ss, -20 C | 10, 324, 639, 948 | 99,741 | 38,392 | 452,600 | 72.4 min |
+| the same circuit at the default chgtol with breakpoints from 110 to 250 ns, 404693b lines | ss, -20 C | 10, 324, 637, 947 | 44,314 | 12,085 | 209,413 | 34.7 min |
+| circuit and settings of commit f83bbc5, 6bc37f6 lines | ss, -20 C | 12, 332, 653, 970 | 70,401 | 25,749 | 337,277 | 58.7 min |
+| this release, 6bc37f6 lines | ss, -20 C | 12, 332, 652, 969 | 52,661 | 11,598 | 226,616 | 30.2 min |
 
-On the same circuit the solver settings alone moved the codes by at most one at tt, 27 C and by two at ss, -20 C (the third code, 637 against 639). This release also opens the window after both reset edges (design review, D1), which moves the charge of every pull-down cell, so its codes are not expected to match the earlier circuit's. The default chgtol in the transistor run stopped at ss, -20 C 10 ns after the edge that starts cycle 28, where the latch and its shifters switch, so the run keeps chgtol 1e-15. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, so the runs keep the sign-off's 1e-4. Inverter output cells and single-output shifters, 124 devices fewer, stopped the runs at ff (design notes).
+Against the settings of commit f83bbc5, this release's transistor run takes 1.4 to 1.5 times fewer Newton iterations, each about 24 % cheaper, and moves no code by more than one. The same settings at the other five points, at the lines and trims of the 6bc37f6 run, took 29.7 min (ss, 70 C), 32.2 min (tt, -20 C), 32.8 min (tt, 70 C) and 36.2 min (ff, -20 C) of CPU, with 220,659 to 266,223 Newton iterations; ff is the slowest corner. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, and trtol 20 took 20 % fewer iterations but moved it by 4, so the runs keep the sign-off's reltol 1e-4 and trtol 7. Inverter output cells and single-output shifters, 124 devices fewer, stopped the runs at ff (design notes). The remaining points are the column's own sequential events: the rising edge of a firing cycle holds about 190 points in its first 30 ns, in a chain of about twelve transitions from the output cells through the shifters, the latch's reset, rst_cs, the window start and the window to the fire gates (design notes).
 
-The block runs took about 2 min for the bias run and 3 min for the model run at tt, 27 C in a `signoff sim` of the column bench on 2026-12-21 at commit 8163acf, and at ss, -20 C 5 min for the two bias runs and 4 min for the model run at commit df25fb2, both with the inverter output cells that were later dropped and with other simulations on the machine. Before, they took about 12 min. The cidac bench took 44 to 46 min of wall time a corner in the clean-clone run of 2026-12-21 at commit 6bc37f6 with eight simulations on eight cores. No clean-clone run of `.ci/run` was made on this release, so its time against the 60 min aimed at is not known, and .ci/run now prints the CPU time of every process of `signoff run` for that record. Both stand in `signoff/pending` (column-run-time, cidac-run-time). The planted fault (the coarse trim bank on xc) reran the cidac bench at every corner, which would now add about 45 min to CI, so it is caught by the matching bench's coarse step instead: ten samples at tt read 67.1 to 68.5 LSB with the fault, against 98.6 to 125.4 LSB (`signoff sim` of the matching bench on a patched copy, 2026-12-21).
+The bias and model runs took 352 s of CPU at tt, 27 C with the static trim view against 463 s with the shifters (probe runs of 2026-12-21, loaded machine). The cidac bench at tt took 40.8 min of CPU with the static view in its column decks against 47.9 min without (`signoff sim`, 2026-12-21, loaded machine).
 
 ## Getting started
 

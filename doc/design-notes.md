@@ -117,9 +117,21 @@ Runs with trtol above 1, and every run at ss and tt, -20 C, stopped with "timest
 
 Until this release the bench ran with chgtol 1e-16 C, so that the small logic nodes limited the step before they flipped, and a 20 fF capacitor on the detector node a_b. That costs about 1,030 timepoints an injecting cycle against about 450 at the default chgtol. With the default chgtol, block runs of the column subcircuit (PWL-driven, no XSPICE device) stopped at the first or second close at tt, ss and ff. The circuit changes tried against it were: a lift of 15 or 64 units in place of 127 (stopped at the first and second close), a detector whose output is a nor of the first inverter's output and the inverted start, with 1 fF and with 30 fF on that inverter's output (stopped at ff, 70 C and at every corner), cascode gate pull-offs 3 um long instead of 0.5 um, so that a gate cannot switch inside one short step (40 firings passed at tt, but a run stopped at 10.2 us at ff, 70 C and at 24.2 us at ss, -20 C), and 4 pF of decoupling on vb_pd, vb_pu and the ci-cell rail (stopped at ss, -20 C). A 5 ns step limit passed.
 
-The close lies within the 120 to 240 ns that the window_length row allows, so the column and block runs now place a breakpoint every 5 ns around it in every cycle that fires cells, and solve with the default chgtol. The bias run places them from 110 to 250 ns and times the close (50 % of win), and the model run and the transistor run then place them from 25 ns before the earliest close to 20 ns after the latest. Each breakpoint starts the integration again at first order with a short step, so no step near the close is longer than about 2 ns. A column-subcircuit run of 40 firings (lift, coarse, pedestal and every fine weight) passed with these breakpoints at tt, 27 C, ss, -20 C and ff, 70 C, where every earlier variant had stopped. On the circuit of the previous release, at the same lines and trims, the default chgtol with the breakpoints moved the codes by at most one at tt, 27 C and by two (one code) at ss, -20 C against chgtol 1e-16, and took 2.1 times fewer Newton iterations (README, run time). The transistor run of this release still stopped at the default chgtol at ss, -20 C, 10 ns after the clock edge that starts cycle 28, where the latch and its shifters switch while the step grows again after the edge. The transistor run therefore keeps chgtol 1e-15, which the previous release had passed everywhere but at a window close, and the block runs, which strobe no latch, take the default. The transistor run also places a breakpoint every 1 ns for 60 ns after pd falls, where every header, rail and shifter of the column comes up at once and where inverter output cells had stopped the runs at ff (next sections).
+The close lies within the 120 to 240 ns that the window_length row allows, so the column and block runs now place a breakpoint every 5 ns around it in every cycle that fires cells, and solve with the default chgtol. The bias run places them from 110 to 250 ns and times the close (50 % of win), and the model run and the transistor run then place them from 25 ns before the earliest close to 20 ns after the latest. Each breakpoint starts the integration again at first order with a short step, so no step near the close is longer than about 2 ns. A column-subcircuit run of 40 firings (lift, coarse, pedestal and every fine weight) passed with these breakpoints at tt, 27 C, ss, -20 C and ff, 70 C, where every earlier variant had stopped. On the circuit of the previous release, at the same lines and trims, the default chgtol with the breakpoints moved the codes by at most one at tt, 27 C and by two (one code) at ss, -20 C against chgtol 1e-16, and took 2.1 times fewer Newton iterations (README, run time). The transistor run of this release still stopped at the default chgtol at ss, -20 C, 10 ns after the clock edge that starts cycle 28, where the latch and its shifters switch while the step grows again after the edge. The transistor run therefore kept chgtol 1e-15, which the previous release had passed everywhere but at a window close, until it had breakpoints after the clock edges as well (The latch events at the default chgtol, below); the block runs, which strobe no latch, take the default. The transistor run also places a breakpoint every 1 ns for 60 ns after pd falls, where every header, rail and shifter of the column comes up at once and where inverter output cells had stopped the runs at ff (next sections).
 
 The transistor run was also tried at reltol 1e-3, which takes 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9 codes against 1e-4 (965 against 974), so the bench keeps the sign-off's 1e-4.
+
+### A quarter of every Newton iteration went to static shifters
+The 14 trim bits hold still from power-up to the end of the transistor run, but their shifters and output cells (196 devices, about a quarter of those that every Newton iteration evaluates) were solved at every step. The trim shifters are now a block of their own (trim_shifters), and every run of the column subcircuit in the column and cidac benches takes a static view of it: each bit is the shifter's switched rail or 0 behind 4 kOhm, read from the bit's logic level through a tanh so the source stays smooth where a bit changes, and the bits reach it without output cells. In the bias, model and cidac runs the codes change only while every node is reset. The shifters are the level_shifter cell, which the level_shifter bench judges, and the powerdown bench keeps them on transistors for their leakage. Probe runs of 2026-12-21 outside signoff, with seven or eight other simulations on the machine:
+
+- The column bench's deck cut to its full-scale conversion (78.5 us) at tt, 27 C, at the lines and trims of the clean-clone run at commit 6bc37f6: a Newton iteration took 8.2 ms against 10.8 ms (92,388 against 91,769 iterations, code 972 in both).
+- The bias and model runs at tt, 27 C: 352 s against 463 s of CPU. The lines moved by 0.05 and 0.08 mV, the unit steps by 0.05 % and 0.04 %, the coarse steps by 0.06 to 0.13 % and the pedestal step at trim code 127 by 0.32 %.
+- The cidac bench at tt (`signoff sim`, static view in its column decks, shifters on transistors in its bias run): 40.8 against 47.9 min of CPU. The coarse spread read 0.318 against 0.319 %, the pedestal 117.40 against 117.17 LSB, pu_pd -0.006 against +0.009 %, the xd floor 128.8 against 129.9 mV, and the fine weights moved by up to 0.09 unit (pu64 63.12 against 63.21), so fine_weight_error read 0.878 against 0.787 unit. The trim gates sit on the coarse and pedestal cells, not on xu, and no run has separated the view's share of these moves from the solver's scatter on steps read from nodes near 1.5 V; either way they are of the size of the 0.1 unit that the row allows.
+
+### The latch events at the default chgtol
+The run at ss, -20 C that had stopped at the default chgtol 10 ns after the rising edge of cycle 28 met a latch and shifter event after the step had grown again following the clock ramp. The transistor run now places a breakpoint every 2 ns for 30 ns after each rising and each falling clock edge of cycles 0 to 28, and takes the default chgtol. On the same cut deck at tt, 27 C the default chgtol alone took 60,401 iterations (code 971), and with these breakpoints 65,354 (971), against 91,769 (972) at chgtol 1e-15. Each breakpoint restarts the step near 10 ps, so a 30 ns stretch holds about 45 points more than without them. A 5 ns spacing took 4 % fewer iterations in the whole transistor run at ss, -20 C with the same four codes (217,054 against 226,616), but it was run there alone, and the 2 ns spacing, which passed at all seven points, stays. trtol 20 in place of 7 took 20 % fewer iterations but moved the full-scale code by 4 with the static view and the default chgtol (968 against 972), so the run keeps trtol 7.
+
+A saved run of the same deck shows where the points go. The rising edge of a coarse firing holds 192 points in its first 30 ns: the bridge ramp, the output cells, the inject and clk_cmp shifters, rst_cs_b, the rst_cs shifter's latch, clk_cmp falling and the latch's reset, rst_cs, the window start, the window and the fire gate switch one after the other from 5 to 16 ns, and each takes 10 to 15 points. The falling edge holds 168 in 40 ns (the strobe, the latch, rst_cs closing, the window start and the window's detector resetting), and the close about 80. These are the column's own sequential events, not solver settings.
 
 ### Inverter output cells stopped the run at ff
 The sequencer's 32 output cells stay sg13g2_buf_1. sg13g2_inv_1 behind an inverting bridge would save 64 devices that every Newton iteration evaluates, and they ran at tt and ss, but at ff, -20 and 70 C the transistor run stopped 5 ns after pd falls ("trouble with node vddd"), also with a breakpoint every 1 ns there and with 9.6 pF on each bench supply node (probe runs of 2026-12-21). Earlier, inverters had stopped a run at tt, 27 C at a clock edge (108.5 us, chgtol 1e-15).
