@@ -240,11 +240,14 @@ set t2 [expr {$t1 + $period}]
 # Sparse 1.3 factorizes about 60 times slower at -20 C, so the run solves with KLU. The
 # bridges lower trtol to 1, and it goes back to 7. With KLU the operating point at tt,
 # 70 C needs the 1 fS shunt. With the breakpoints after the clock edges the run takes the
-# default chgtol, as the block runs do.
+# default chgtol, as the block runs do. The operating point at tt, 70 C ran out of its 100
+# iterations at three of seven bias lines within 1.4 mV of the calibrated one, and converged
+# at all seven with 400, the limit of a Newton solve, not a tolerance.
 puts $deck ".control
 set num_threads=1
 set xtrtol=7
 option klu
+option itl1=400
 option rshunt=1e15
 optran 1 1 1 0 0 0
 save v(col) v(b_code_valid) v(b_code0) v(b_code1) v(b_code2) v(b_code3) v(b_code4) v(b_code5) v(b_code6) v(b_code7) v(b_code8) v(b_code9)

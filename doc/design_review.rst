@@ -135,8 +135,8 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
    * - D2
      - Every corner converged only with chgtol 1e-16, about 1,030 timepoints an injecting cycle against about 650 at 1e-15. At the default chgtol the run stopped at the first close of the xu lift, also with 10 and 20 ns step limits, and a column job took 76 to 95 min of CI.
      - major
-     - The close comes after a quiet stretch, so the step that crosses it is 10 to 25 ns long, and a failed Newton step is never recovered because the kit's compiled models restart from the failed iterate. Smaller lifts, two detector designs, slow cascode gate pull-offs and larger decoupling were tried in the circuit and still stopped at the default chgtol (design notes). The block runs and the column run now place a breakpoint every 5 ns around each window close, from the close that the bias run times at the corner, and solve at the default chgtol. Fewer evaluated devices (inverter output cells, single-output shifters) were tried and dropped, because they broke the runs at ff (design notes).
-     - Column-subcircuit run of 40 firings at tt, ss, -20 C and ff, 70 C with the breakpoints (every earlier variant stopped). ``column`` bench at every corner, with timepoints, Newton iterations and CPU time printed; the README's run time gives the counts and codes before and after at tt, 27 C and ss, -20 C.
+     - The close comes after a quiet stretch, so the step that crosses it is 10 to 25 ns long, and a failed Newton step is never recovered because the kit's compiled models restart from the failed iterate. Smaller lifts, two detector designs, slow cascode gate pull-offs and larger decoupling were tried in the circuit and still stopped at the default chgtol (design notes). The block runs and the column run now place a breakpoint every 5 ns around each window close, from the close that the bias run times at the corner, and solve at the default chgtol; the transistor run also places one every 2 ns for 30 ns after each clock edge of cycles 0 to 28, where the latch and its shifters switch. The 14 trim shifters, whose bits change in no run of the column subcircuit except while every node is reset, are a block of their own with a static view, which takes about a quarter of the devices off every Newton iteration. Fewer evaluated devices elsewhere (inverter output cells, single-output shifters) were tried and dropped, because they broke the runs at ff (design notes). The column job still takes more than the 25 min of CPU that the budget allows, because each firing cycle holds about 400 points of the column's own sequential events; it stands in ``signoff/pending``.
+     - Column-subcircuit run of 40 firings at tt, ss, -20 C and ff, 70 C with the breakpoints (every earlier variant stopped). Transistor runs at the seven points outside signoff at fixed lines and trims (2026-12-21): at tt, 27 C and ss, -20 C 241,311 and 226,616 Newton iterations against 343,875 and 337,277, codes within one (README, run time). ``column`` bench at every corner, with timepoints, Newton iterations and CPU time printed.
    * - D3
      - The block runs and the cidac bench ran ``tran 2n`` with no step limit, which caps the step at 2 ns.
      - minor

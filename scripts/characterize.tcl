@@ -210,12 +210,13 @@ proc characterize::measured_band {close_ns} {
     return [list $from $to $spacing]
 }
 
-# The column's solver settings (see the column bench): KLU, a 1 fS shunt for the operating
-# point and the column run's 100 ns step limit
+# The column's solver settings (see the column bench): KLU, a 1 fS shunt and 400 Newton
+# iterations for the operating point, and the column run's 100 ns step limit
 proc characterize::control_head {deck saves stop} {
     puts $deck ".control
 set num_threads=1
 option klu
+option itl1=400
 option rshunt=1e15
 optran 1 1 1 0 0 0
 save $saves

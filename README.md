@@ -120,7 +120,7 @@ The level_shifter and powerdown benches were run at the four crossed corners on 
 
 ## Run time
 
-A column job is the bias run (and, where its first guess of a line lies outside its two settings, a refining bias run), the model run, the model's calibration and the transistor run, which covers 20 us in power-down, the 25 wake-up cycles and four conversions (198.5 us). The transistor run solves with KLU (Sparse 1.3 factorizes about 60 times slower at -20 C), trtol 7 (the bridges would lower it to 1), the default chgtol, a 1 fS shunt on every node and a 100 ns step limit. Every cycle that fires cells gets a breakpoint every 5 ns from 25 ns before the earliest window close that the bias run timed to 20 ns after the latest, the 60 ns after pd falls get one every 1 ns, and the 30 ns after every rising and falling clock edge of cycles 0 to 28 one every 2 ns, because a Newton step that fails across such an event is never recovered (design notes, Column run). The block runs take the window-close breakpoints at the default chgtol, and the bias run places them from 110 to 250 ns until it has timed the close. The 14 trim shifters, whose bits hold still in the transistor run and change only during resets in the block and cidac runs, take a static view (the shifter's rail or 0 behind 4 kOhm) in every run of the column subcircuit; the powerdown bench keeps them on transistors.
+A column job is the bias run (and, where its first guess of a line lies outside its two settings, a refining bias run), the model run, the model's calibration and the transistor run, which covers 20 us in power-down, the 25 wake-up cycles and four conversions (198.5 us). The transistor run solves with KLU (Sparse 1.3 factorizes about 60 times slower at -20 C), trtol 7 (the bridges would lower it to 1), the default chgtol, a 1 fS shunt on every node, 400 Newton iterations for the operating point (design notes) and a 100 ns step limit. Every cycle that fires cells gets a breakpoint every 5 ns from 25 ns before the earliest window close that the bias run timed to 20 ns after the latest, the 60 ns after pd falls get one every 1 ns, and the 30 ns after every rising and falling clock edge of cycles 0 to 28 one every 2 ns, because a Newton step that fails across such an event is never recovered (design notes, Column run). The block runs take the window-close breakpoints at the default chgtol, and the bias run places them from 110 to 250 ns until it has timed the close. The 14 trim shifters, whose bits hold still in the transistor run and change only during resets in the block and cidac runs, take a static view (the shifter's rail or 0 behind 4 kOhm) in every run of the column subcircuit; the powerdown bench keeps them on transistors.
 
 The table compares transistor runs outside signoff at fixed lines and trims. The first rows are at the lines and trims of the clean-clone run at commit 404693b (tt, 27 C: vb_pd 1.038 V, vb_pu 0.596 V, trims 63 and 44; ss, -20 C: 1.154 V, 0.330 V, 79 and 56), the others at those of the clean-clone run at commit 6bc37f6 (tt, 27 C: 1.0492 V, 0.5969 V, 55 and 36; ss, -20 C: 1.1524 V, 0.3424 V, 73 and 49). They ran on 2026-12-21 on eight cores with six to ten simulations sharing them, so the CPU minutes are those of a loaded machine.
 
@@ -135,7 +135,7 @@ The table compares transistor runs outside signoff at fixed lines and trims. The
 | circuit and settings of commit f83bbc5, 6bc37f6 lines | ss, -20 C | 12, 332, 653, 970 | 70,401 | 25,749 | 337,277 | 58.7 min |
 | this release, 6bc37f6 lines | ss, -20 C | 12, 332, 652, 969 | 52,661 | 11,598 | 226,616 | 30.2 min |
 
-Against the settings of commit f83bbc5, this release's transistor run takes 1.4 to 1.5 times fewer Newton iterations, each about 24 % cheaper, and moves no code by more than one. The same settings at the other five points, at the lines and trims of the 6bc37f6 run, took 29.7 min (ss, 70 C), 32.2 min (tt, -20 C), 32.8 min (tt, 70 C) and 36.2 min (ff, -20 C) of CPU, with 220,659 to 266,223 Newton iterations; ff is the slowest corner. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, and trtol 20 took 20 % fewer iterations but moved it by 4, so the runs keep the sign-off's reltol 1e-4 and trtol 7. Inverter output cells and single-output shifters, 124 devices fewer, stopped the runs at ff (design notes). The remaining points are the column's own sequential events: the rising edge of a firing cycle holds about 190 points in its first 30 ns, in a chain of about twelve transitions from the output cells through the shifters, the latch's reset, rst_cs, the window start and the window to the fire gates (design notes).
+Against the settings of commit f83bbc5, this release's transistor run takes 1.4 to 1.5 times fewer Newton iterations, each about 24 % cheaper, and moves no code by more than one. The same settings at the other five points, at the lines and trims of the 6bc37f6 run, took 29.7 min (ss, 70 C), 32.2 min (tt, -20 C), 32.8 min (tt, 70 C), 36.2 min (ff, -20 C) and 39.7 min (ff, 70 C) of CPU, with 220,659 to 291,626 Newton iterations, so ff, 70 C is the slowest point. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, and trtol 20 took 20 % fewer iterations but moved it by 4, so the runs keep the sign-off's reltol 1e-4 and trtol 7. Inverter output cells and single-output shifters, 124 devices fewer, stopped the runs at ff (design notes). The remaining points are the column's own sequential events: the rising edge of a firing cycle holds about 190 points in its first 30 ns, in a chain of about twelve transitions from the output cells through the shifters, the latch's reset, rst_cs, the window start and the window to the fire gates (design notes).
 
 The bias and model runs took 352 s of CPU at tt, 27 C with the static trim view against 463 s with the shifters (probe runs of 2026-12-21, loaded machine). The cidac bench at tt took 40.8 min of CPU with the static view in its column decks against 47.9 min without (`signoff sim`, 2026-12-21, loaded machine).
 
@@ -212,7 +212,7 @@ Power-down in a calibration drops it and leaves the trims at the codes of the in
 
 The real-number model (model/acacolumnsar_model.sv) is a charge model of the c-ciDAC and the comparator, driven by the same sequencer RTL in Icarus. in_dac, xc, xd and xu are the nodes of the capacitor network of the cidac_array schematic (unit counts of each series and node capacitor, 3.756 fF a unit, and the routing estimates). Every firing is a charge packet on its node, redistributed by charge conservation, and every closed switch holds its node. The comparator decides in_dac - in_sig - offset plus a seeded Gaussian noise draw. Each cell's charge comes from a step measured on the transistors at the corner and converted to charge through the same network: the pull-down and pull-up units, the coarse and pedestal cells at trim codes 0, 64 and 127 (interpolated quadratically between them), and the pull-up groups 32+16+8 and 64+32+16 fired on one edge. The offset is the shift that the sampling and auto-zero switches leave between in_dac and in_sig, and alpha is the ratio of in_sig to the column line.
 
-The column bench runs the model's calibration at each corner before the transistor run. Both block simulations run the column subcircuit itself, driven through the sequencer's output cells from scripted logic levels instead of the sequencer, so that every control reaches the cells through the column's own level shifters, headers and inject window:
+The column bench runs the model's calibration at each corner before the transistor run. Both block simulations run the column subcircuit itself, driven through the sequencer's output cells from scripted logic levels instead of the sequencer, so that every control reaches the cells through the column's own level shifters, headers and inject window (the trim bits, which change only while every node is reset, reach the static view of their shifters directly; Run time):
 
 1. A bias run fires a 32-unit pull-down and pull-up at two settings of each bias line, interpolates vb_pd to a column LSB of 505 uV and vb_pu to the same step, and times the inject window's close for the breakpoints of the later runs.
 2. A model run at those lines takes the conversion's front end through sampling, auto-zero and the xu lift, then fires the pedestal and coarse cells at codes 64, 0 and 127, the 32-unit cells and the two pull-up groups, and measures alpha with a 60 mV pixel step.
@@ -226,10 +226,10 @@ The model's comparator noise is the noise bench's preamplifier figure at tt (149
 | folder | contents |
 |---|---|
 | cells/ | the nine xschem leaf cells, each device with the reason for its size |
-| spice/ | the c-ciDAC, the inject gate, the comparator and the column as hand-written SPICE above the leaf cells |
+| spice/ | the c-ciDAC, the inject gate, the comparator, the trim shifters and the column as hand-written SPICE above the leaf cells |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model of the column and the Icarus harness of its calibration |
-| benches/ | ngspice decks and the Tcl command benches |
+| benches/ | ngspice decks, the Tcl command benches and the static view of the trim shifters that the column and cidac benches take |
 | scripts/ | measurement code (ngspice log reader, least-squares fit, the cidac bench's figures, the replay of the sequencer), the block simulations and the model's calibration run of the column bench, and the crossed-corner run |
 | crossed/ | the configuration of the crossed corners, which CI does not run |
 | tests/ | the project's tests; tests/cases holds inputs written here, tests/faults the planted faults |

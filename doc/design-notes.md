@@ -133,8 +133,11 @@ The run at ss, -20 C that had stopped at the default chgtol 10 ns after the risi
 
 A saved run of the same deck shows where the points go. The rising edge of a coarse firing holds 192 points in its first 30 ns: the bridge ramp, the output cells, the inject and clk_cmp shifters, rst_cs_b, the rst_cs shifter's latch, clk_cmp falling and the latch's reset, rst_cs, the window start, the window and the fire gate switch one after the other from 5 to 16 ns, and each takes 10 to 15 points. The falling edge holds 168 in 40 ns (the strobe, the latch, rst_cs closing, the window start and the window's detector resetting), and the close about 80. These are the column's own sequential events, not solver settings.
 
+### The operating point at tt, 70 C ran out of iterations
+In the clean-clone run of .ci/run at commit 2ec7d2a the transistor run at tt, 70 C stopped at its operating point (dynamic gmin, true gmin and source stepping all failed), where probe runs at lines 0.05 mV away had converged. Its deck, run to the operating point alone at seven values of vb_pd from 0.9900 to 0.9914 V, failed at three of them with the default 100 Newton iterations and converged at all seven with 400 (option itl1), a limit on the solve and not a tolerance. The transistor run and the block runs now allow 400, and that run was stopped so that the whole of .ci/run could be run again on the repair.
+
 ### Inverter output cells stopped the run at ff
-The sequencer's 32 output cells stay sg13g2_buf_1. sg13g2_inv_1 behind an inverting bridge would save 64 devices that every Newton iteration evaluates, and they ran at tt and ss, but at ff, -20 and 70 C the transistor run stopped 5 ns after pd falls ("trouble with node vddd"), also with a breakpoint every 1 ns there and with 9.6 pF on each bench supply node (probe runs of 2026-12-21). Earlier, inverters had stopped a run at tt, 27 C at a clock edge (108.5 us, chgtol 1e-15).
+The sequencer's output cells stay sg13g2_buf_1 (18 of them since the trim bits reach the static view of their shifters directly). sg13g2_inv_1 behind an inverting bridge would have saved 64 devices of the 32 cells then that every Newton iteration evaluates, and they ran at tt and ss, but at ff, -20 and 70 C the transistor run stopped 5 ns after pd falls ("trouble with node vddd"), also with a breakpoint every 1 ns there and with 9.6 pF on each bench supply node (probe runs of 2026-12-21). Earlier, inverters had stopped a run at tt, 27 C at a clock edge (108.5 us, chgtol 1e-15).
 
 ### Single-output shifters broke the operating point at ff, 70 C
 Twenty-six level shifters drive a second output that no cell takes (the inverse of every inject line, of the 14 trim bits, of clk_cmp, of pd_h and of rst_cd_b), and the coarse and pedestal inject gates drive true outputs that no pull-up cell takes. A single-output copy of the shifter and a pull-down-only inject gate would have removed 60 hv devices, and the copy flipped within the shifter's own times at ss and at the four crossings, but with the buffer output cells the column's operating point at ff, 70 C then failed gmin and source stepping (probe run of 2026-12-21), so both stay as they were.
