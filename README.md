@@ -24,30 +24,30 @@ acacolumnsar is one column of a 10-bit column-parallel charge-injection SAR ADC 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, except where a row says that it comes from the model. Nothing is extracted yet. The limits are the specification's, or the project's own where the row says so. Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository at commit 404693b, as `.ci/run` runs it, on 2026-12-20. That run is of the previous release. This release opens the inject window after both reset edges, runs the column and block simulations with new solver settings (Run time) and fires the cidac bench's cells through the column, and no clean-clone run of `.ci/run` was made on it in the session that built it, so the figures of this release that were run stand in the section below the tables, each with its run. Everything that was not met is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic with estimated wire loads, except where a row says that it comes from the model. Nothing is extracted yet. The limits are the specification's, or the project's own where the row says so. Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository at commit e04289f, as `.ci/run` runs it with an empty HOME, on 2026-12-21, on a machine with eight cores. Everything that was not met is listed in `signoff/pending` with its reason.
 
 At each corner the column bench first runs the bias and model runs, then the model's calibration, and then the transistor column with the lines and trims that it found. The column converts four column-line drops (0 to 98 % of full scale) after 20 us in power-down and the 25 wake-up cycles:
 
 | corner | vb_pd | vb_pu | coarse trim | pedestal trim | codes (model) | codes (schematic) | fit |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.038 V | 0.596 V | 63 | 44 | 8, 332, 657, 979 | 11, 328, 648, 968 | 1.16 LSB |
-| tt, 1.8 V, -20 C | 1.103 V | 0.547 V | 61 | 44 | 8, 330, 653, 974 | 10, 329, 649, 969 | 1.12 LSB |
-| tt, 1.8 V, 70 C | 0.983 V | 0.649 V | 51 | 34 | 8, 337, 669, 998 | 12, 330, 657, 980 | 2.35 LSB |
-| ss, 1.65 V, -20 C | 1.154 V | 0.330 V | 79 | 56 | 8, 327, 647, 966 | 10, 324, 639, 948 | 0.72 LSB |
-| ss, 1.65 V, 70 C | 1.028 V | 0.425 V | 83 | 52 | 8, 330, 654, 975 | 12, 323, 636, 944 | 0.44 LSB |
-| ff, 1.95 V, -20 C | 1.044 V | 0.767 V | 45 | 36 | 8, 333, 659, 984 | 10, 332, 661, 987 | 2.17 LSB |
-| ff, 1.95 V, 70 C | 0.941 V | 0.877 V | 17 | 14 | 8, 348, 689, 1022 | 14, 348, 688, 1015 | 4.57 LSB |
+| tt, 1.8 V, 27 C | 1.049 V | 0.597 V | 55 | 35 | 8, 332, 657, 979 | 13, 331, 652, 971 | 0.75 LSB |
+| tt, 1.8 V, -20 C | 1.105 V | 0.556 V | 56 | 37 | 8, 334, 661, 985 | 13, 335, 660, 983 | 1.29 LSB |
+| tt, 1.8 V, 70 C | 0.991 V | 0.643 V | 53 | 32 | 8, 334, 660, 984 | 15, 330, 651, 970 | 1.36 LSB |
+| ss, 1.65 V, -20 C | 1.153 V | 0.343 V | 73 | 48 | 8, 333, 659, 983 | 12, 332, 652, 969 | 0.64 LSB |
+| ss, 1.65 V, 70 C | 1.041 V | 0.425 V | 73 | 42 | 8, 330, 654, 976 | 14, 326, 639, 948 | 0.55 LSB |
+| ff, 1.95 V, -20 C | 1.057 V | 0.767 V | 37 | 26 | 8, 334, 661, 985 | 14, 338, 667, 995 | 1.57 LSB |
+| ff, 1.95 V, 70 C | 0.939 V | 0.860 V | 39 | 24 | 8, 332, 658, 981 | 15, 332, 656, 979 | 1.11 LSB |
 
-The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. The schematic's codes are fitted against the drops that the bench measures at the sampling instants (at tt, 27 C: 0.0, 163.1, 326.9 and 489.4 mV). The fit is the largest distance of a code from the least-squares line. At ff, 70 C the bias run extrapolated both lines beyond its two settings, the model run then read the pull-up unit 7 % below the pull-down unit, and the fit missed its 4 LSB. With the second bias run that now refines such lines (vb_pd 0.922 V, vb_pu 0.860 V, trims 49 and 34) the column at ff, 70 C reads 1.94 LSB (codes 12, 327, 649, 974, single-corner run of 2026-12-20 after that commit).
+The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. The schematic's codes are fitted against the drops that the bench measures at the sampling instants (at tt, 27 C: 0.0, 163.1, 326.9 and 489.4 mV). The fit is the largest distance of a code from the least-squares line. The bias run refined its first guess of the lines at tt, -20 and 70 C, ss, -20 C and ff, 70 C (design notes, Calibration). The dark code lies 4 to 7 codes above the model's at every point, and the full-scale code between 10 codes above it (ff, -20 C) and 28 below it (ss, 70 C), because the model does not yet carry the dependence of a cell's charge on its node voltage (Model).
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| fit_typical | within 2 LSB | 1.16 LSB | tt, 27 C | met |
-| fit_corners | within 4 LSB | 0.44 to 2.35 LSB at six of the seven points; 4.57 LSB at ff, 70 C, 1.94 LSB there with the refined lines (single-corner run) | every corner, -20 and 70 C | met with the refined lines at ff, 70 C; the other refined corners not yet rerun |
+| fit_typical | within 2 LSB | 0.75 LSB | tt, 27 C | met |
+| fit_corners | within 4 LSB | 0.55 to 1.57 LSB at the six points | every corner, -20 and 70 C | met |
 | droop | 488 uV | 233 uV (leakage into in_dac 8.5 pA, xc -1.0 pA, xd -7.4 pA, xu 8.1 pA) | ff, 70 C | met |
 | noise (estimate) | 250 uV | 200 uV tt, 177 uV ss, 228 uV ff | every corner | met |
-| energy | 80 pJ | 74.2 pJ | tt, 1.8 V, 27 C | met |
-| powerdown | 10 nA | 1.00 nA (vdda 0.24 nA, vb_pd 0.58 nA, vb_pu 0.17 nA) | ff, 70 C | met |
+| energy | 80 pJ | 75.1 pJ | tt, 1.8 V, 27 C | met |
+| powerdown | 10 nA | 1.00 nA | ff, 70 C | met |
 | dnl, inl | 0.6 LSB, 2 LSB | the model has no linearity records yet | | pending |
 | trim_search | 1 code | the trim search has not run on transistors yet | | stretch, not built |
 | step_ratio | 2 % | no agreement bench yet (the model calibrates the coarse step to 112 of its own fine steps) | | pending |
@@ -56,11 +56,13 @@ The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. T
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | met |
 | conversion_cycles | 40 | 28 from start to code_valid | Icarus | met |
 | route_violations, setup_slack, hold_slack | | no flow yet | | pending |
-| cidac_coarse_spread (project) | 0.25 % | 0.28 % tt, 0.32 % ss, 0.36 % ff | every corner | not met, pending |
-| cidac_coarse_trim_low and high (project) | -12 % and +12 % | -15.7 / +15.2 % tt, -14.4 / +14.0 % ss, -17.3 / +16.6 % ff | every corner | met |
-| cidac_pedestal (project) | 110 to 130 LSB | 120.0 tt, 113.5 ss, 130.9 ff; 126.5 ff with the refined lines (single-corner run) | every corner | missed at ff in the clean-clone run, met with the refined lines |
-| cidac_pu_pd (project) | within 2 % | -1.37 % | tt | met |
-| cidac_xd_floor (project) | 100 mV | 165 mV tt, -93 mV ss, 370 mV ff | every corner | not met at ss, pending |
+| cidac_coarse_spread (project) | 0.25 % | 0.32 % tt, 0.37 % ss, 0.28 % ff | every corner | not met, pending |
+| cidac_coarse_trim_low and high (project) | -12 % and +12 % | -15.6 / +15.1 % tt, -14.3 / +13.9 % ss, -17.2 / +16.5 % ff | every corner | met |
+| cidac_pedestal (project) | 110 to 130 LSB | 117.5 tt, 112.2 ss, 123.6 ff | every corner | met |
+| cidac_pu_pd (project) | within 2 % | +0.03 % tt, -0.02 % ss, +0.04 % ff | every corner | met |
+| cidac_xd_floor (project) | 100 mV | 129 mV tt, -99 mV ss, 364 mV ff | every corner | not met at ss, pending |
+| cidac_fine_weights (project) | 0.1 unit | 0.77 tt, 0.70 ss, 0.96 ff | every corner | not met, pending |
+| cidac_window_delay (project) | 0.1 % | 0.41 % ss (12.4 ns later), 0.33 % ff (10.9 ns later) | ss, ff | not met, pending |
 | window_length (project) | 120 to 240 ns | 172 to 207 ns (174 tt -20 C, 202 tt 70 C, 183 ss -20 C, 207 ss 70 C, 172 ff -20 C, 201 ff 70 C) | every corner, -20 and 70 C | met |
 | window_strobe (project) | 3 taus | 2.63 at ss, 70 C (tau 109 ns); 3.11 to 4.83 elsewhere | every corner, -20 and 70 C | not met, pending |
 | level_shifter_flip (project) | 50 ns | 8.35 ns worst, 5.64 ns best | ss, -20 C, vdda 1.65 and 1.95 V, vddd 1.08 and 1.32 V | met |
@@ -74,7 +76,7 @@ The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. T
 
 The noise row is an estimate from preamplifier .noise and both kT/C samples, because ngspice has no periodic noise analysis.
 
-The cidac bench runs at the bias lines of the column bench's bias run at each corner. The rows of the cidac and column benches were taken with the lines interpolated from one bias run. A second bias run now refines any line that lies outside the first run's two settings (see the design notes). That changes the lines at tt, -20 and 70 C, ss, -20 C and ff, 70 C, and the cidac bench at ss and ff, and those corners have not yet been through a clean-clone run with it.
+The cidac bench runs at the bias lines of its own bias run at each corner, refined as in the column bench where the first guess lies outside the run's two settings.
 
 The matching bench runs ten fixed-seed mismatch samples at tt. It reads the threshold shift that the sampling and auto-zero switches leave, the pedestal and the coarse step at mid code, the pull-up 32 against the pull-down 32, and the unit cells. The unit cells' charge spreads by 1.5 % (pull-down) and 1.1 % (pull-up) of a fine step, one sigma over the ten samples, which the model's mismatch draws will take.
 
@@ -87,36 +89,34 @@ The energy of a conversion at tt splits by supply strap as follows (column bench
 | preamplifier | 25.7 |
 | latch | 1.7 |
 | level shifters | 20.9 |
-| inject window | 8.3 |
-| ci-cells and inject gates | 15.2 |
-| bias lines | 2.4 |
-| total | 74.2 |
+| inject window | 9.1 |
+| ci-cells and inject gates | 15.1 |
+| bias lines | 2.5 |
+| total | 75.1 |
 
 The preamplifier tail (0.5 uA for 29 cycles) and the level shifters dominate. The first cut's 116 pJ had 31 pJ in the starved-inverter window and 18 pJ in the dn lines, which loaded the select devices of every unit.
 
 ### This release
 
-The transistor runs of this release at fixed lines and trims (Run time) at tt, 27 C and ss, -20 C, and at ff, -20 and 70 C with the lines and trims that the block runs and the model's calibration found there in the clean-clone run at commit 6bc37f6 (vb_pd 0.9385 V, vb_pu 0.8604 V, trims 37 and 24 at 70 C; 1.0574 V, 0.7670 V, 37 and 27 at -20 C), had not finished when this was written. They had run 39 min (tt, ss) and 46 min (ff) of CPU on 2026-12-21 at commit b02e8b2 without a stop, past the instants (20.2 and 49.0 us) where the inverter output cells had stopped the runs at ff. No column code of this release is given here for that reason.
-
-The cidac bench now fires every cell through the column's own shifters, window and inject gates (design review, D1), at the lines of its bias run. It prints every fine weight in unit cells, and two project rows were added: cidac_fine_weights holds each weight within 0.1 unit of its multiple, and cidac_window_delay holds the unit and 32-unit charges within 0.1 % when the window starts a further 11 to 12 ns later. The figures come from the clean-clone run of `.ci/run` of 2026-12-21 at commit 6bc37f6, whose benches drove the column through inverter output cells, since replaced by the buffers again (design notes):
+The cidac bench fires every cell through the column's own shifters, window and inject gates (design review, D1), at the lines of its bias run. It prints every fine weight in unit cells, and two project rows hold them: cidac_fine_weights holds each weight within 0.1 unit of its multiple, and cidac_window_delay holds the unit and 32-unit charges within 0.1 % when the window starts a further 11 to 12 ns later. From the clean-clone run at commit e04289f:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| vb_pd, vb_pu (V) | 1.0492, 0.5969 | 1.1524, 0.3424 | 0.9385, 0.8604 |
-| coarse_spread_pct (at most 0.25) | 0.317 | 0.374 | 0.282 |
-| coarse_trim_low, coarse_trim_high (%) | -15.61, +15.10 | -14.28, +13.86 | -17.12, +16.49 |
-| pedestal_lsb (110 to 130) | 117.2 | 112.0 | 123.4 |
-| pu_pd_error_pct (within 2) | -0.004 | +0.030 | +0.050 |
-| xd_floor_margin_mv (at least 100) | 129.4 | -98.1 | 365.2 |
-| fine_weight_error_units (at most 0.1) | 0.788 | 0.688 | 0.958 |
-| window_delay_shift_pct (at most 0.1) | not run | 0.661 (12.4 ns later) | 0.753 (10.9 ns later) |
-| lsb_uv, coarse_lsb, window_ns | 505.0, 111.9, 187.8 | 501.9, 107.7, 181.1 | 503.7, 116.7, 197.9 |
+| vb_pd, vb_pu (V) | 1.0490, 0.5968 | 1.1525, 0.3425 | 0.9385, 0.8604 |
+| coarse_spread_pct (at most 0.25) | 0.319 | 0.372 | 0.282 |
+| coarse_trim_low, coarse_trim_high (%) | -15.65, +15.14 | -14.31, +13.89 | -17.15, +16.54 |
+| pedestal_lsb (110 to 130) | 117.5 | 112.2 | 123.6 |
+| pu_pd_error_pct (within 2) | +0.027 | -0.017 | +0.036 |
+| xd_floor_margin_mv (at least 100) | 129.1 | -99.0 | 364.4 |
+| fine_weight_error_units (at most 0.1) | 0.769 | 0.696 | 0.959 |
+| window_delay_shift_pct (at most 0.1) | not run | 0.413 (12.4 ns later) | 0.335 (10.9 ns later) |
+| lsb_uv, coarse_lsb, window_ns | 504.6, 112.0, 187.8 | 502.1, 107.8, 181.0 | 503.8, 116.7, 197.9 |
 
-The pedestal, both coarse-trim rows and cidac_pu_pd are met at every corner. The coarse spread, the xd floor at ss, the fine weights and the window delay are not met and stand in `signoff/pending`. The 64 cells read 0.66 to 0.96 unit short, partly because the bench's in_dac steps carry the preamplifier's input nonlinearity near balance (design notes).
+The pedestal, both coarse-trim rows and cidac_pu_pd are met at every corner. The coarse spread, the xd floor at ss, the fine weights and the window delay are not met and stand in `signoff/pending`. The 64 cells read 0.6 to 1.0 unit short, partly because the bench's in_dac steps carry the preamplifier's input nonlinearity near balance (design notes).
 
-The column bench records the sequencer's d_cosim inputs and outputs (events.vcd in the run folder) and replays the RTL in Icarus from the recorded inputs with the run's trims. It fails if any output differs in value, or an edge by more than 1 ns, and prints time_reversals, replay_mismatches and replay_largest_shift_ns (design review, D6).
+The column bench records the sequencer's d_cosim inputs and outputs (events.vcd in the run folder) and replays the RTL in Icarus from the recorded inputs with the run's trims. It fails if any output differs in value, or an edge by more than 1 ns, and prints time_reversals, replay_mismatches and replay_largest_shift_ns (design review, D6). In the clean-clone run the shim printed two time-reversal messages at ff, -20 C and none elsewhere; every replay agreed, with a largest shift of 2 ps at every point.
 
-The level_shifter and powerdown benches were run at the four crossed corners on this release (signoff sim of the crossed configuration, 2026-12-21) and read as in the crossed-corner report (5.64 to 7.79 ns, 0.038 to 1.00 nA). The cidac bench was not run at the crossings, because it takes longer than the crossed run allows (`signoff/pending`, crossed-corners).
+The level_shifter and powerdown benches were run at the four crossed corners on the release before this one (signoff sim of the crossed configuration, 2026-12-21) and read as in the crossed-corner report (5.64 to 7.79 ns, 0.038 to 1.00 nA). The cidac bench on the column's path has not been run at the crossings (`signoff/pending`, crossed-corners).
 
 ## Run time
 
@@ -138,6 +138,17 @@ The table compares transistor runs outside signoff at fixed lines and trims. The
 Against the settings of commit f83bbc5, this release's transistor run takes 1.4 to 1.5 times fewer Newton iterations, each about 24 % cheaper, and moves no code by more than one. The same settings at the other five points, at the lines and trims of the 6bc37f6 run, took 29.7 min (ss, 70 C), 32.2 min (tt, -20 C), 32.8 min (tt, 70 C), 36.2 min (ff, -20 C) and 39.7 min (ff, 70 C) of CPU, with 220,659 to 291,626 Newton iterations, so ff, 70 C is the slowest point. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, and trtol 20 took 20 % fewer iterations but moved it by 4, so the runs keep the sign-off's reltol 1e-4 and trtol 7. Inverter output cells and single-output shifters, 124 devices fewer, stopped the runs at ff (design notes). The remaining points are the column's own sequential events: the rising edge of a firing cycle holds about 190 points in its first 30 ns, in a chain of about twelve transitions from the output cells through the shifters, the latch's reset, rst_cs, the window start and the window to the fire gates (design notes).
 
 The bias and model runs took 352 s of CPU at tt, 27 C with the static trim view against 463 s with the shifters (probe runs of 2026-12-21, loaded machine). The cidac bench at tt took 40.8 min of CPU with the static view in its column decks against 47.9 min without (`signoff sim`, 2026-12-21, loaded machine).
+
+In the clean-clone run of `.ci/run` at commit e04289f on 2026-12-21, on a machine with eight cores, `.ci/run` took 83.3 min of wall time, and `signoff run` 82.6 min of wall time and 505 min of user CPU, against 6779 s (113 min) in the CI run of the release before. Each job had a core to itself among eight simulations, so a job's wall time is about its CPU time:
+
+| column job | tt, 27 C | tt, -20 C | tt, 70 C | ss, -20 C | ss, 70 C | ff, -20 C | ff, 70 C |
+|---|---|---|---|---|---|---|---|
+| block runs (min) | 5.9 | 7.8 | 7.5 | 7.7 | 5.5 | 6.1 | 7.8 |
+| transistor run (min) | 34.0 | 34.5 | 35.1 | 32.1 | 31.0 | 37.6 | 42.5 |
+| Newton iterations | 239,031 | 242,760 | 245,700 | 227,782 | 220,299 | 267,723 | 293,812 |
+| accepted, rejected timepoints | 53,264, 11,875 | 54,108, 12,286 | 52,881, 11,381 | 52,672, 11,665 | 51,156, 10,708 | 55,271, 12,916 | 54,794, 12,013 |
+
+The cidac bench took 40.9 min at tt, 37.5 min at ss and 37.1 min at ff. Every column job still takes more than the 25 min of CPU budgeted, and `.ci/run` more than the 60 min aimed at, because the ten jobs of 36 to 50 min fill the eight cores twice (the cidac jobs at ss and ff started only when the column jobs had ended). Both stand in `signoff/pending` (column-run-time, cidac-run-time). Listing the cidac bench first, so that its three jobs start beside five column jobs, might shorten the run, since two column jobs would then wait instead; it has not been tried.
 
 ## Getting started
 
@@ -174,11 +185,11 @@ The ci-cells switch their cascode gates between the bias line and a rail, becaus
 
 | source impedance a column | pull-down 64 | pull-up 64 |
 |---|---|---|
-| 1 kOhm | +0.9 % | +0.9 % |
+| 1 kOhm | +0.9 % | +0.8 % |
 | 10 kOhm | reference | reference |
-| 100 kOhm | -21.2 % | -19.9 % |
+| 100 kOhm | -21.1 % | -20.0 % |
 
-The charges are against those at 10 kOhm in the same run (cidac bench at tt in the clean-clone run of 2026-12-21 at commit 6bc37f6). Only these ratios are meaningful, because each section's own unit step reads about 5 % low in that bench (design notes). A line of 1 kOhm a column moves the 64 cells by under 1 %, and one of 100 kOhm loses a fifth of their charge.
+The charges are against those at 10 kOhm in the same run (cidac bench at tt in the clean-clone run of .ci/run at commit e04289f). Only these ratios are meaningful, because each section's own unit step reads about 5 % low in that bench (design notes). A line of 1 kOhm a column moves the 64 cells by under 1 %, and one of 100 kOhm loses a fifth of their charge.
 
 ## Conversion
 
