@@ -116,7 +116,7 @@ The pedestal, both coarse-trim rows and cidac_pu_pd are met at every corner. The
 
 The column bench records the sequencer's d_cosim inputs and outputs (events.vcd in the run folder) and replays the RTL in Icarus from the recorded inputs with the run's trims. It fails if any output differs in value, or an edge by more than 1 ns, and prints time_reversals, replay_mismatches and replay_largest_shift_ns (design review, D6). In the clean-clone run the shim printed two time-reversal messages at ff, -20 C and none elsewhere; every replay agreed, with a largest shift of 2 ps at every point.
 
-The level_shifter and powerdown benches were run at the four crossed corners on the release before this one (signoff sim of the crossed configuration, 2026-12-21) and read as in the crossed-corner report (5.64 to 7.79 ns, 0.038 to 1.00 nA). The cidac bench on the column's path has not been run at the crossings (`signoff/pending`, crossed-corners).
+The level_shifter and powerdown benches were run at the four crossed corners on the release before this one (signoff sim of the crossed configuration, 2026-12-21) and read as in the crossed-corner report (5.64 to 7.79 ns, 0.038 to 1.00 nA). The cidac bench on the column's path was run at the four crossings on 2026-12-21 (signoff sim of the crossed configuration on the code of commit e04289f): the coarse spread misses at three of them (0.28 to 0.47 %) and the xd floor at two (54.1 mV fast and hot at 1.65 V, -142.1 mV with slow transistors and fast passives), as in the crossed-corner report of the release before, and every other row of the bench is met (`signoff/pending`, crossed-corners).
 
 ## Run time
 
