@@ -241,8 +241,10 @@ set t2 [expr {$t1 + $period}]
 # bridges lower trtol to 1, and it goes back to 7. With KLU the operating point at tt,
 # 70 C needs the 1 fS shunt. With the breakpoints after the clock edges the run takes the
 # default chgtol, as the block runs do. The operating point at tt, 70 C ran out of its 100
-# iterations at three of seven bias lines within 1.4 mV of the calibrated one, and converged
-# at all seven with 400, the limit of a Newton solve, not a tolerance.
+# iterations at three of seven bias lines within 1.4 mV of the calibrated one with the static
+# view of the trim shifters, and converged at all seven with 400; with the shifters on
+# transistors it converged at all seven with 100, so the view, not the circuit, made it
+# fragile, and the 400 is a workaround whose cause is listed in signoff/pending.
 puts $deck ".control
 set num_threads=1
 set xtrtol=7

@@ -2,7 +2,9 @@
 * cidac benches. The trim bits hold still through the column bench's transistor run, and in
 * the bias, model and cidac runs they change only while every node is reset, so each
 * shifter is its settled output: the switched shifter rail when the bit is high, 0 when it is
-* low, behind 4 kOhm, about the on resistance of the shifter's output devices. The tanh only
+* low, behind 4 kOhm. That is below the shifter's own output resistance, 8.6 kOhm high and
+* 5.2 kOhm low at 10 uA, tt, 27 C (a DC run of the cell, 2026-12-21), and the difference has
+* not been run through the benches (signoff/pending, trim-shifter-view). The tanh only
 * keeps the source smooth where a bit changes, and the bits reach it without output cells.
 * The shifters themselves are the level_shifter cell, which the level_shifter bench judges,
 * and the powerdown bench takes them on transistors for their leakage.

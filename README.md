@@ -137,9 +137,9 @@ The table compares transistor runs outside signoff at fixed lines and trims. The
 
 Against the settings of commit f83bbc5, this release's transistor run takes 1.4 to 1.5 times fewer Newton iterations, each about 24 % cheaper, and moves no code by more than one. The same settings at the other five points, at the lines and trims of the 6bc37f6 run, took 29.7 min (ss, 70 C), 32.2 min (tt, -20 C), 32.8 min (tt, 70 C), 36.2 min (ff, -20 C) and 39.7 min (ff, 70 C) of CPU, with 220,659 to 291,626 Newton iterations, so ff, 70 C is the slowest point. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, and trtol 20 took 20 % fewer iterations but moved it by 4, so the runs keep the sign-off's reltol 1e-4 and trtol 7. Inverter output cells and single-output shifters, 124 devices fewer, stopped the runs at ff (design notes). The remaining points are the column's own sequential events: the rising edge of a firing cycle holds about 190 points in its first 30 ns, in a chain of about twelve transitions from the output cells through the shifters, the latch's reset, rst_cs, the window start and the window to the fire gates (design notes).
 
-The bias and model runs took 352 s of CPU at tt, 27 C with the static trim view against 463 s with the shifters (probe runs of 2026-12-21, loaded machine). The cidac bench at tt took 40.8 min of CPU with the static view in its column decks against 47.9 min without (`signoff sim`, 2026-12-21, loaded machine).
+The static view is an ideal source between the trim register and the trim banks, and it is not yet faithful: it reads the pedestal step at trim code 127 0.34 % larger than the shifters on transistors, and it made the operating point at tt, 70 C need 400 Newton iterations (`signoff/pending`, trim-shifter-view). The bias and model runs took 352 s of CPU at tt, 27 C with the static trim view against 463 s with the shifters (probe runs of 2026-12-21, loaded machine). The cidac bench at tt took 40.8 min of CPU with the static view in its column decks against 47.9 min without (`signoff sim`, 2026-12-21, loaded machine).
 
-In the clean-clone run of `.ci/run` at commit e04289f on 2026-12-21, on a machine with eight cores, `.ci/run` took 83.3 min of wall time, and `signoff run` 82.6 min of wall time and 505 min of user CPU, against 6779 s (113 min) in the CI run of the release before. Each job had a core to itself among eight simulations, so a job's wall time is about its CPU time:
+In the clean-clone run of `.ci/run` at commit e04289f on 2026-12-21, on a machine with eight cores, `.ci/run` took 83.3 min of wall time, and `signoff run` 82.6 min of wall time and 505 min of user CPU, against 6779 s (113 min) in the CI run of the release before. Each job had a core to itself among eight simulations, so a job's wall time, which the bench prints, stands for its CPU time, which was not recorded job by job:
 
 | column job | tt, 27 C | tt, -20 C | tt, 70 C | ss, -20 C | ss, 70 C | ff, -20 C | ff, 70 C |
 |---|---|---|---|---|---|---|---|

@@ -125,8 +125,8 @@ The transistor run was also tried at reltol 1e-3, which takes 2.2 times fewer ti
 The 14 trim bits hold still from power-up to the end of the transistor run, but their shifters and output cells (196 devices, about a quarter of those that every Newton iteration evaluates) were solved at every step. The trim shifters are now a block of their own (trim_shifters), and every run of the column subcircuit in the column and cidac benches takes a static view of it: each bit is the shifter's switched rail or 0 behind 4 kOhm, read from the bit's logic level through a tanh so the source stays smooth where a bit changes, and the bits reach it without output cells. In the bias, model and cidac runs the codes change only while every node is reset. The shifters are the level_shifter cell, which the level_shifter bench judges, and the powerdown bench keeps them on transistors for their leakage. Probe runs of 2026-12-21 outside signoff, with seven or eight other simulations on the machine:
 
 - The column bench's deck cut to its full-scale conversion (78.5 us) at tt, 27 C, at the lines and trims of the clean-clone run at commit 6bc37f6: a Newton iteration took 8.2 ms against 10.8 ms (92,388 against 91,769 iterations, code 972 in both).
-- The bias and model runs at tt, 27 C: 352 s against 463 s of CPU. The lines moved by 0.05 and 0.08 mV, the unit steps by 0.05 % and 0.04 %, the coarse steps by 0.06 to 0.13 % and the pedestal step at trim code 127 by 0.32 %.
-- The cidac bench at tt (`signoff sim`, static view in its column decks, shifters on transistors in its bias run): 40.8 against 47.9 min of CPU. The coarse spread read 0.318 against 0.319 %, the pedestal 117.40 against 117.17 LSB, pu_pd -0.006 against +0.009 %, the xd floor 128.8 against 129.9 mV, and the fine weights moved by up to 0.09 unit (pu64 63.12 against 63.21), so fine_weight_error read 0.878 against 0.787 unit. The trim gates sit on the coarse and pedestal cells, not on xu, and no run has separated the view's share of these moves from the solver's scatter on steps read from nodes near 1.5 V; either way they are of the size of the 0.1 unit that the row allows.
+- The bias and model runs at tt, 27 C: 352 s against 463 s of CPU. The lines moved by 0.05 and 0.08 mV, the unit steps by 0.05 % and 0.04 %, the coarse steps by 0.06 to 0.13 % and the pedestal step at trim code 127 by 0.32 %. The same model deck at reltol 1e-5, with only the view swapped for the shifters, read the pedestal step at code 127 0.34 % and the coarse step at code 127 0.13 % larger with the view, so these moves come from the view and not from the solver: the view's 4 kOhm is below the shifter's own 8.6 kOhm (high) and 5.2 kOhm (low) at tt, 27 C, and the trim gates likely follow their cs node less with it. This is listed in signoff/pending (trim-shifter-view), with the operating point that the view made fragile at tt, 70 C.
+- The cidac bench at tt (`signoff sim`, static view in its column decks, shifters on transistors in its bias run): 40.8 against 47.9 min of CPU. The coarse spread read 0.318 against 0.319 %, the pedestal 117.40 against 117.17 LSB, pu_pd -0.006 against +0.009 %, the xd floor 128.8 against 129.9 mV, and the fine weights moved by up to 0.09 unit (pu64 63.12 against 63.21), so fine_weight_error read 0.878 against 0.787 unit. The trim gates sit on the coarse and pedestal cells, not on xu, and no run has separated the view's share of these fine-weight moves from the solver's scatter; either way they are of the size of the 0.1 unit that the row allows.
 
 ### The latch events at the default chgtol
 The run at ss, -20 C that had stopped at the default chgtol 10 ns after the rising edge of cycle 28 met a latch and shifter event after the step had grown again following the clock ramp. The transistor run now places a breakpoint every 2 ns for 30 ns after each rising and each falling clock edge of cycles 0 to 28, and takes the default chgtol. On the same cut deck at tt, 27 C the default chgtol alone took 60,401 iterations (code 971), and with these breakpoints 65,354 (971), against 91,769 (972) at chgtol 1e-15. Each breakpoint restarts the step near 10 ps, so a 30 ns stretch holds about 45 points more than without them. A 5 ns spacing took 4 % fewer iterations in the whole transistor run at ss, -20 C with the same four codes (217,054 against 226,616), but it was run there alone, and the 2 ns spacing, which passed at all seven points, stays. trtol 20 in place of 7 took 20 % fewer iterations but moved the full-scale code by 4 with the static view and the default chgtol (968 against 972), so the run keeps trtol 7.
@@ -134,7 +134,7 @@ The run at ss, -20 C that had stopped at the default chgtol 10 ns after the risi
 A saved run of the same deck shows where the points go. The rising edge of a coarse firing holds 192 points in its first 30 ns: the bridge ramp, the output cells, the inject and clk_cmp shifters, rst_cs_b, the rst_cs shifter's latch, clk_cmp falling and the latch's reset, rst_cs, the window start, the window and the fire gate switch one after the other from 5 to 16 ns, and each takes 10 to 15 points. The falling edge holds 168 in 40 ns (the strobe, the latch, rst_cs closing, the window start and the window's detector resetting), and the close about 80. These are the column's own sequential events, not solver settings.
 
 ### The operating point at tt, 70 C ran out of iterations
-In the clean-clone run of .ci/run at commit 2ec7d2a the transistor run at tt, 70 C stopped at its operating point (dynamic gmin, true gmin and source stepping all failed), where probe runs at lines 0.05 mV away had converged. Its deck, run to the operating point alone at seven values of vb_pd from 0.9900 to 0.9914 V, failed at three of them with the default 100 Newton iterations and converged at all seven with 400 (option itl1), a limit on the solve and not a tolerance. The transistor run and the block runs now allow 400, and that run was stopped so that the whole of .ci/run could be run again on the repair.
+In the clean-clone run of .ci/run at commit 2ec7d2a the transistor run at tt, 70 C stopped at its operating point (dynamic gmin, true gmin and source stepping all failed), where probe runs at lines 0.05 mV away had converged. Its deck, run to the operating point alone at seven values of vb_pd from 0.9900 to 0.9914 V, failed at three of them with the default 100 Newton iterations and converged at all seven with 400 (option itl1), a limit on the solve and not a tolerance. The transistor run and the block runs now allow 400, and that run was stopped so that the whole of .ci/run could be run again on the repair. The same deck with the trim shifters on transistors converged at all seven lines with 100 iterations (run of 2026-12-21 after the clean-clone run at commit e04289f), so the fragility comes with the static view of the trim shifters, not the column's circuit; the 400 is a workaround at the solver, and the view's cause is not found (signoff/pending, trim-shifter-view).
 
 ### Inverter output cells stopped the run at ff
 The sequencer's output cells stay sg13g2_buf_1 (18 of them since the trim bits reach the static view of their shifters directly). sg13g2_inv_1 behind an inverting bridge would have saved 64 devices of the 32 cells then that every Newton iteration evaluates, and they ran at tt and ss, but at ff, -20 and 70 C the transistor run stopped 5 ns after pd falls ("trouble with node vddd"), also with a breakpoint every 1 ns there and with 9.6 pF on each bench supply node (probe runs of 2026-12-21). Earlier, inverters had stopped a run at tt, 27 C at a clock edge (108.5 us, chgtol 1e-15).
