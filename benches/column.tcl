@@ -1,5 +1,5 @@
 # whole-column bench: the sequencer RTL in d_cosim drives the transistor column
-# through kit standard cells; four conversions across range, fitted against the
+# through the bridges' edges; four conversions across range, fitted against the
 # column-line drops measured at the sampling instants
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -187,17 +187,13 @@ foreach name [concat $control_names {code0 code1 code2 code3 code4 code5 code6 c
     lappend analog b_$name
 }
 puts $deck "abridge_out \[$digital\]\n+ \[$analog\] bridge_out"
-puts $deck ".model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)"
-
-# The trim register's bits reach the static view of the trim shifters straight from the
-# bridge, since that view only reads their level; every other control passes an output cell.
-puts $deck "\n* the sequencer's output cells on vddd"
+# The sequencer's outputs reach the column's shifter inputs as the bridge's 0.2 ns edges,
+# about a standard cell's output edge into a shifter's input, which stand for the
+# sequencer's own output cells: their drive and wiring are not known before the flow, and
+# sg13g2_buf_1 cells here cost 72 devices a Newton iteration (design notes, Column run).
+puts $deck ".model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)"
 foreach name $control_names {
-    if {[string match {t[cp][0-6]} $name]} {
-        puts $deck "rbuf_$name l_$name b_$name 1"
-    } else {
-        puts $deck "xbuf_$name l_$name b_$name vddd 0 sg13g2_buf_1"
-    }
+    puts $deck "rbuf_$name l_$name b_$name 1"
 }
 
 puts $deck "
@@ -241,10 +237,10 @@ set t2 [expr {$t1 + $period}]
 # bridges lower trtol to 1, and it goes back to 7. With KLU the operating point at tt,
 # 70 C needs the 1 fS shunt. With the breakpoints after the clock edges the run takes the
 # default chgtol, as the block runs do. The operating point at tt, 70 C ran out of its 100
-# iterations at three of seven bias lines within 1.4 mV of the calibrated one with the static
-# view of the trim shifters, and converged at all seven with 400; with the shifters on
-# transistors it converged at all seven with 100, so the view, not the circuit, made it
-# fragile, and the 400 is a workaround whose cause is listed in signoff/pending.
+# iterations at some of seven bias lines within 1.4 mV of the calibrated one (three in one
+# run with the first static view of the trim shifters, none in a later run of those decks,
+# one with the present view) and converged at each with 400, so the runs take 400; the
+# cause is not known and is listed in signoff/pending.
 puts $deck ".control
 set num_threads=1
 set xtrtol=7

@@ -18,15 +18,19 @@ namespace eval characterize {
     # breakpoints around each inject window's close, ns after the rising edge: from just
     # below to just above the 120 to 240 ns that the window_length row allows
     variable close_band {110 250 5}
+    # edge of every logic input, us: the bridge's 0.2 ns, about a standard cell's output
+    # edge into a shifter's input
+    variable edge 0.0002
     variable control_names {sample_n az_n rst_cd_n rst_u_n rst_cs_n dn inj0 inj1 inj2 inj3 inj4 inj5 inj6
                             inj_c inj_p en_amp_n clk_cmp pd_a tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6}
 }
 
 proc characterize::us {value} { return [format %.4fu $value] }
 
-# PWL of a logic input at vddd with the 1 ns edges of the sequencer's bridge, high in
+# PWL of a logic input at vddd with the 0.2 ns edges of the sequencer's bridge, high in
 # each {from to} interval (us); an interval that starts at 0 is high from the start
 proc characterize::pulses {intervals} {
+    variable edge
     if {[llength $intervals] == 0} {
         return 0
     }
@@ -37,9 +41,9 @@ proc characterize::pulses {intervals} {
             append text "0 {vddd}"
         } else {
             if {$text eq ""} { append text "0 0 " }
-            append text "[us $from] 0 [us [expr {$from + 0.001}]] {vddd}"
+            append text "[us $from] 0 [us [expr {$from + $edge}]] {vddd}"
         }
-        append text " [us $to] {vddd} [us [expr {$to + 0.001}]] 0 "
+        append text " [us $to] {vddd} [us [expr {$to + $edge}]] 0 "
     }
     return "pwl([string trim $text])"
 }
@@ -47,11 +51,12 @@ proc characterize::pulses {intervals} {
 # PWL of a level that steps at the given times (us): {v0 t1 v1 t2 v2 ...}, where a
 # level may be the word vdd or vddd
 proc characterize::levels {steps} {
+    variable edge
     set steps [lmap item $steps { expr {$item in {vdd vddd} ? "{$item}" : $item} }]
     set text "0 [lindex $steps 0]"
     set value [lindex $steps 0]
     foreach {time next} [lrange $steps 1 end] {
-        append text " [us $time] $value [us [expr {$time + 0.001}]] $next"
+        append text " [us $time] $value [us [expr {$time + $edge}]] $next"
         set value $next
     }
     return "pwl($text)"
@@ -70,9 +75,9 @@ proc characterize::trim_waves {prefix steps} {
     return $waves
 }
 
-# The column itself, driven through the sequencer's output cells from scripted logic
-# levels instead of the sequencer, so that every control reaches the cells through the
-# column's own level shifters, headers and inject window. A slot n starts at n us, as a
+# The column itself, driven from scripted logic levels with the bridge's edges instead of
+# the sequencer, as the column bench's transistor run drives it, so that every control
+# reaches the cells through the column's own level shifters, headers and inject window. A slot n starts at n us, as a
 # clock cycle does: its injections and the opening of rst_cs last the clock-high half.
 proc characterize::column_core {deck waves vdd} {
     variable control_names
@@ -107,12 +112,7 @@ xcol col dec vcm vbn vb_pd vb_pu
             return -code error "no waveform for $name"
         }
         puts $deck "vb_$name b_$name 0 [dict get $waves $name]"
-        if {[string match {t[cp][0-6]} $name]} {
-            # a trim bit reaches the static view of its shifter directly
-            puts $deck "rbuf_$name l_$name b_$name 1"
-        } else {
-            puts $deck "xbuf_$name l_$name b_$name vddd 0 sg13g2_buf_1"
-        }
+        puts $deck "rbuf_$name l_$name b_$name 1"
     }
     if {[dict exists $waves close_starts]} {
         set band {}

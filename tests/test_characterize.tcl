@@ -52,8 +52,8 @@ harness::expect_equal points_source [lindex [split $text \n] 0] {vpace pace 0 pw
 harness::expect_equal points_default [llength [regexp -all -inline {[0-9.]+n} [characterize::close_points {1}]]] 29
 
 # every deck of the column subcircuit takes the static view of the trim shifters, which
-# defines the block that the column instantiates, and the trim bits reach it without
-# output cells while every other control passes one
+# defines the block that the column instantiates, and every control, the trim bits too,
+# reaches the column without an output cell
 harness::expect_equal static_view_exists [file exists $characterize::static_trims] 1
 set handle [open $characterize::static_trims r]
 set view [read $handle]
@@ -64,6 +64,15 @@ close $handle
 harness::expect_equal static_view_defines [regexp -line {^\.subckt trim_shifters } $view] 1
 harness::expect_equal column_uses_block [regexp -line {^\+ .* trim_shifters$} $column] 1
 harness::expect_equal static_view_bits [regexp -all -line {^b(tc|tp)[0-6] } $view] 14
+# the view's output inverters are the shifter cell's, at its sizes
+set handle [open [file join $harness::root build netlist level_shifter.spice] r]
+set cell [read $handle]
+close $handle
+foreach {device view_prefix} {XMOP1 xop XMON1 xon} {
+    regexp -line "^$device out q_b \\S+ \\S+ (\\S+) (w=\\S+ l=\\S+)" $cell -> model size
+    harness::expect_equal view_${view_prefix}_size \
+        [llength [regexp -all -inline -line "^${view_prefix}_t\[cp\]\[0-6\] t\[cp\]\[0-6\] q_b_t\[cp\]\[0-6\] \\S+ \\S+ $model $size " $view]] 14
+}
 set folder [file join $harness::root build characterize_test]
 file delete -force $folder
 file mkdir $folder
@@ -80,6 +89,8 @@ harness::expect_equal core_includes_view [expr {[string first ".include $charact
 harness::expect_equal core_view_once [llength [regexp -all -inline {trim_shifters_static} $text]] 1
 harness::expect_equal core_no_shifter_file [regexp {spice/trim_shifters\.spice} $text] 0
 harness::expect_equal core_trim_direct [regexp -all -line {^rbuf_t[cp][0-6] l_t[cp][0-6] b_t[cp][0-6] 1$} $text] 14
-harness::expect_equal core_output_cells [regexp -all -line {^xbuf_\w+ .* sg13g2_buf_1$} $text] 18
+harness::expect_equal core_controls_direct [regexp -all -line {^rbuf_(\w+) l_\1 b_\1 1$} $text] 32
+harness::expect_equal core_no_output_cells [regexp -all -line {sg13g2_buf_1} $text] 0
+harness::expect_equal core_edge_ns [regexp {pwl\(0 0 4\.0000u 0 4\.0002u \{vddd\}\)} $text] 1
 
 harness::finish
