@@ -238,3 +238,5 @@ dict for {name value} $figures {
 foreach {name value} $extra {
     puts [format "%s = %.6g" $name $value]
 }
+# CPU time of the bench's ngspice processes (user and system)
+puts [format "cpu_seconds = %.1f" $characterize::cpu_seconds]

@@ -45,6 +45,7 @@ if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
 }
 dict set parameters seed $seed
 set block_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set block_cpu_seconds $characterize::cpu_seconds
 dict for {name value} $parameters {
     puts "model_$name = $value"
 }
@@ -285,8 +286,9 @@ close $deck
 set log [file join $folder column.log]
 cd $folder
 set started [clock milliseconds]
-if {[catch {exec ngspice -b column.sp > $log 2>@1} message]} {
-    puts stderr "column: ngspice failed: $message"
+if {[catch {characterize::timed_ngspice column.sp $log} run_cpu_seconds]} {
+    puts stderr "column: $run_cpu_seconds"
+    exit 1
 }
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
@@ -338,6 +340,9 @@ foreach {label name} {{Transient iterations} newton_iterations {Accepted timepoi
 }
 puts [format "block_seconds = %.1f" $block_seconds]
 puts [format "run_seconds = %.1f" $seconds]
+# CPU time of the ngspice processes (user and system), which a busy machine does not inflate
+puts [format "block_cpu_seconds = %.1f" $block_cpu_seconds]
+puts [format "run_cpu_seconds = %.1f" $run_cpu_seconds]
 
 # Replay of the sequencer from the recorded inputs. A d_cosim time reversal can make
 # Icarus take an input late, so every recorded output must agree with the replay.

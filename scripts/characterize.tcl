@@ -21,6 +21,8 @@ namespace eval characterize {
     # edge of every logic input, us: the bridge's 0.2 ns, about a standard cell's output
     # edge into a shifter's input
     variable edge 0.0002
+    # CPU seconds of every ngspice process that this namespace has run
+    variable cpu_seconds 0.0
     variable control_names {sample_n az_n rst_cd_n rst_u_n rst_cs_n dn inj0 inj1 inj2 inj3 inj4 inj5 inj6
                             inj_c inj_p en_amp_n clk_cmp pd_a tc0 tc1 tc2 tc3 tc4 tc5 tc6 tp0 tp1 tp2 tp3 tp4 tp5 tp6}
 }
@@ -223,13 +225,37 @@ save $saves
 tran 2n [us $stop] 0 100n"
 }
 
+# Runs ngspice on a deck in the current folder under /usr/bin/time, with its output into
+# log, and adds the process's user and system CPU seconds to cpu_seconds. The exit code
+# alone is not trusted: the caller reads every figure from the log. A run whose CPU time
+# cannot be read is an error.
+proc characterize::timed_ngspice {deck log} {
+    variable cpu_seconds
+    set record [file rootname $log].cpu
+    file delete $record
+    catch {exec /usr/bin/time -f "cpu %U %S" -o $record ngspice -b $deck > $log 2>@1}
+    if {![file exists $record]} {
+        return -code error "no CPU time was recorded for $deck"
+    }
+    set channel [open $record r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^cpu ([0-9.]+) ([0-9.]+)$} $text -> user system]} {
+        return -code error "the CPU time of $deck could not be read"
+    }
+    set cpu_seconds [expr {$cpu_seconds + $user + $system}]
+    return [expr {$user + $system}]
+}
+
 proc characterize::simulate {folder name} {
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
-    # the exit code alone is not trusted: the caller reads every figure from the log
-    catch {exec ngspice -b $name.sp > $log 2>@1}
+    set failed [catch {timed_ngspice $name.sp $log} message]
     cd $here
+    if {$failed} {
+        return -code error "$name: $message"
+    }
     set channel [open $log r]
     set text [read $channel]
     close $channel

@@ -93,4 +93,19 @@ harness::expect_equal core_controls_direct [regexp -all -line {^rbuf_(\w+) l_\1 
 harness::expect_equal core_no_output_cells [regexp -all -line {sg13g2_buf_1} $text] 0
 harness::expect_equal core_edge_ns [regexp {pwl\(0 0 4\.0000u 0 4\.0002u \{vddd\}\)} $text] 1
 
+# every ngspice run is timed, and its CPU seconds add up in the namespace
+set tiny [file join $folder tiny.sp]
+set channel [open $tiny w]
+puts $channel "tiny\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end"
+close $channel
+set before $characterize::cpu_seconds
+set here [pwd]
+cd $folder
+set failed [catch {characterize::timed_ngspice tiny.sp [file join $folder tiny.log]} seconds]
+cd $here
+harness::expect_equal timed_runs $failed 0
+harness::expect_equal timed_number [string is double -strict $seconds] 1
+harness::expect_equal timed_sum [expr {abs($characterize::cpu_seconds - $before - $seconds) < 1e-9}] 1
+harness::expect_equal timed_record [file exists [file join $folder tiny.cpu]] 1
+
 harness::finish

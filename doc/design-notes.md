@@ -37,6 +37,8 @@ The cidac bench first held in_dac with an NMOS switch, which cannot pass vcm = v
 ### Simulator tolerance hid the coarse spread
 With reltol = 1e-4 a node at 1.5 V is resolved to about 150 uV, which is 0.3 % of a 50 mV coarse step. The cidac bench runs with reltol = 1e-5 and vntol = 1e-7. On the column's control path the same holds for the fine weights: a deck of the column at tt that fires the units and the 32 and 64 cells after the xu lift took 385 s of CPU at reltol 1e-4 against 723 s at 1e-5, but moved the weights by up to 0.17 % (pull-down 64 at 66.89 against 67.01 units), which is 0.1 unit of the 64 cell, the whole tolerance of the fine-weight row.
 
+The cidac bench's steps at reltol 1e-5 are themselves good to about 0.1 to 0.3 %. The bench's front at ss, -20 C (runs of 2026-12-21, lines and trims of the clean-clone run at commit e04289f) read the pull-down unit 0.335 % smaller at reltol 1e-6 than at 1e-5, the pull-up unit 0.145 %, and the 32 cells 0.084 and 0.071 %, and took 378 against 213 s of CPU. The model deck's steps moved by 0.05 to 0.08 % between the same two settings. The rows with a 0.1 % tolerance on a unit charge (cidac_window_delay) or 0.1 unit on a weight measured in units (cidac_fine_weights) are therefore at the edge of what the bench resolves at 1e-5, and 1e-6 would take the bench from about 35 to about 60 min a corner; the tolerance was not changed.
+
 ### Seven-digit measures hid the unit step
 The cidac bench first read in_dac at the end of each slot with `meas ... find`, and took the figures from the log. A measure prints seven significant digits, which is 1 uV on in_dac at 1.55 V, or 0.2 % of a unit step, and its stored value carries the same rounding. The unit steps of the first runs came out as 473 and 474 uV exactly. The bench now measures in_dac against its own level before the first firing (a `let` vector), which resolves a step to better than 1 nV.
 
@@ -65,7 +67,17 @@ The bench checks the fix with a copy of the column in which the window's start p
 | ss, 1.65 V, -20 C | 12.4 ns | -0.09 % | -0.30 % | -0.09 % | -0.13 % |
 | ff, 1.95 V, 70 C | 10.9 ns | -0.20 % | -0.81 % | -0.18 % | -0.31 % |
 
-So the charge still depends on the time from the reset edges to the window's start, by more than the 0.1 % that the window-delay row allows, and the row stands in signoff/pending. The window's length was not measured in the delayed copy, and the cause has not been found.
+So the charge still depends on the time from the reset edges to the window's start, by more than the 0.1 % that the window-delay row allows, and the row stands in signoff/pending.
+
+A second look, at ss, 1.65 V, -20 C, on the bench's own decks cut to the front (8.95 us), with the lines and trims of the clean-clone run at commit e04289f (runs of 2026-12-21):
+
+- The shift is not the solver's. At reltol 1e-6 the delayed copy read -0.23 % (pull-down 1), -0.42 % (pull-up 1), -0.07 % and -0.11 % (the 32 cells), against -0.39, -0.41, -0.09 and -0.13 % at the bench's 1e-5.
+- A shorter delay of 4.2 ns (rhigh 0.5 um long) moved the four charges by +0.067, -0.081, -0.027 and -0.039 %, within the row's 0.1 %; the 12.4 ns of the bench moved them by 0.39 to 0.41 % for the units.
+- The pull-down resets are off when the window opens: rst_cs has fallen to 6 mV when the cell's gate starts to rise, and the cs node of the unit cell sits at -13.95 mV (the reset gate's kick) at the window's start in both runs, within 0.03 mV.
+- The delayed window is 1.0 ns shorter (179.95 against 180.96 ns at its 50 % points). The timing capacitor of the window starts 5 mV lower, because the start edge from the delay chain, slower than the NOR's, kicks it differently; at about 6.4 mV/ns of ramp that is the 1 ns. At the window's end a unit cell's cs node climbs 0.2 mV/ns, so the shorter window accounts for about 0.05 % of the charge.
+- The rest forms in the first 10 ns of the window: aligned on the window's start, the delayed unit cell's cs node is 2.1 mV behind from 9 ns after the start and only catches up in part over the window (1.1 mV behind at its end, 1.4 mV after the close), while its gate, vb_pd and the inputs of its inject gate match within 0.1 mV from 9 ns on. What holds the cell back in those first nanoseconds was not found.
+
+So the delayed copy does not change the start alone: it also shortens the window and changes how the cell starts, and a comparison that moves the start and nothing else is not built. The row stays pending (second attempt).
 
 ### Fine weights on the column's path
 On the column's path the cidac bench reads the 64 cells 0.55 to 0.73 unit short of 64 units (pull-down 63.56, 63.46 and 63.35, pull-up 63.27, 63.41 and 63.35 at tt, ss and ff) and the 32 cells 0.08 to 0.21 unit short, against the 0.1 unit that the fine-weight row allows.
@@ -122,11 +134,17 @@ The close lies within the 120 to 240 ns that the window_length row allows, so th
 The transistor run was also tried at reltol 1e-3, which takes 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9 codes against 1e-4 (965 against 974), so the bench keeps the sign-off's 1e-4.
 
 ### A quarter of every Newton iteration went to static shifters
-The 14 trim bits hold still from power-up to the end of the transistor run, but their shifters and output cells (196 devices, about a quarter of those that every Newton iteration evaluates) were solved at every step. The trim shifters are now a block of their own (trim_shifters), and every run of the column subcircuit in the column and cidac benches takes a static view of it: each bit is the shifter's switched rail or 0 behind 4 kOhm, read from the bit's logic level through a tanh so the source stays smooth where a bit changes, and the bits reach it without output cells. In the bias, model and cidac runs the codes change only while every node is reset. The shifters are the level_shifter cell, which the level_shifter bench judges, and the powerdown bench keeps them on transistors for their leakage. Probe runs of 2026-12-21 outside signoff, with seven or eight other simulations on the machine:
+The 14 trim bits hold still from power-up to the end of the transistor run, but their shifters and output cells (196 devices, about a quarter of those that every Newton iteration evaluates) were solved at every step. The trim shifters are now a block of their own (trim_shifters), and every run of the column subcircuit in the column and cidac benches takes a static view of it. The first view made each bit the shifter's switched rail or 0 behind 4 kOhm, read from the bit's logic level through a tanh so the source stays smooth where a bit changes, and the bits reach it without output cells. In the bias, model and cidac runs the codes change only while every node is reset. The shifters are the level_shifter cell, which the level_shifter bench judges, and the powerdown bench keeps them on transistors for their leakage. Probe runs of 2026-12-21 outside signoff, with seven or eight other simulations on the machine:
 
 - The column bench's deck cut to its full-scale conversion (78.5 us) at tt, 27 C, at the lines and trims of the clean-clone run at commit 6bc37f6: a Newton iteration took 8.2 ms against 10.8 ms (92,388 against 91,769 iterations, code 972 in both).
-- The bias and model runs at tt, 27 C: 352 s against 463 s of CPU. The lines moved by 0.05 and 0.08 mV, the unit steps by 0.05 % and 0.04 %, the coarse steps by 0.06 to 0.13 % and the pedestal step at trim code 127 by 0.32 %. The same model deck at reltol 1e-5, with only the view swapped for the shifters, read the pedestal step at code 127 0.34 % and the coarse step at code 127 0.13 % larger with the view, so these moves come from the view and not from the solver: the view's 4 kOhm is below the shifter's own 8.6 kOhm (high) and 5.2 kOhm (low) at tt, 27 C, and the trim gates likely follow their cs node less with it. This is listed in signoff/pending (trim-shifter-view), with the operating point that the view made fragile at tt, 70 C.
+- The bias and model runs at tt, 27 C: 352 s against 463 s of CPU. The lines moved by 0.05 and 0.08 mV, the unit steps by 0.05 % and 0.04 %, the coarse steps by 0.06 to 0.13 % and the pedestal step at trim code 127 by 0.32 %. The same model deck at reltol 1e-5, with only the view swapped for the shifters, read the pedestal step at code 127 0.34 % and the coarse step at code 127 0.13 % larger with the view, so these moves came from that first view and not from the solver; the view has since been replaced (next section).
 - The cidac bench at tt (`signoff sim`, static view in its column decks, shifters on transistors in its bias run): 40.8 against 47.9 min of CPU. The coarse spread read 0.318 against 0.319 %, the pedestal 117.40 against 117.17 LSB, pu_pd -0.006 against +0.009 %, the xd floor 128.8 against 129.9 mV, and the fine weights moved by up to 0.09 unit (pu64 63.12 against 63.21), so fine_weight_error read 0.878 against 0.787 unit. The trim gates sit on the coarse and pedestal cells, not on xu, and no run has separated the view's share of these fine-weight moves from the solver's scatter; either way they are of the size of the 0.1 unit that the row allows.
+
+### The static trim view read the pedestal 0.33 % high
+The first static view (the shifter's rail or 0 from an ideal source behind 4 kOhm) read the pedestal step at trim code 127 0.34 % and the coarse step at code 127 0.13 % larger than the shifters on transistors in the model deck at tt, 27 C and reltol 1e-5. At reltol 1e-6 the same decks differed by 0.333 % and 0.134 %, so the difference came from the view and not from the solver. Each trim gate is a MOS capacitor on its cs node, and while a cell fires, its cs swing pulls the gate through the driver's output impedance, which the view's fixed 4 kOhm did not have (the shifter's output inverter reads 8.6 kOhm high and 5.2 kOhm low at DC, tt, 27 C). The view now sets each shifter's latch node q_b from the bit through the smooth ideal source and drives the trim bank through the shifter's own output inverter, the level_shifter cell's XMOP1 and XMON1 at the cell's sizes (a test compares them). In the model deck at reltol 1e-5 every step of the run read within 0.015 % of the shifters on transistors (pedestal at code 127 +0.015 %, coarse at 127 +0.012 %, units within 0.006 %; runs of 2026-12-21 at the lines of the 6bc37f6 run), with 28 devices in the view against the block's 140. The same comparison at ss, 1.65 V, -20 C and ff, 1.95 V, 70 C, on the model run's decks of the clean-clone run of .ci/run at commit 2d9ddfb with each corner's lines, both at reltol 1e-5, read every step within 0.013 % (ss) and 0.019 % (ff) of the shifters on transistors, and took 301 and 289 s of CPU against 367 and 349 s (runs of 2026-12-21 on a shared machine). The view was not compared at tt, -20 and 70 C, ss, 70 C or ff, -20 C.
+
+### Output cells took a seventh of the transistor run
+The sequencer's 18 remaining output cells (sg13g2_buf_1, 72 devices) were solved at every Newton iteration, although they stand only for whatever cells the flow will put there. The sequencer's outputs now reach the column's shifter inputs as the bridge's own edges, 0.2 ns, about a standard cell's output edge into a shifter, through 1 Ohm, and the block and cidac runs take their logic inputs with the same 0.2 ns edges. At tt, 27 C, at the lines and trims of the 6bc37f6 run, over three conversions (probe runs of 2026-12-21 with the first static trim view, five or six simulations on the machine): 1297 s of CPU with the output cells, 1107 s with the bridge's 0.2 ns edges and 1126 s with 1 ns edges; the codes were 13, 492 and 971 in all three, and the second conversion's energy 75.25, 75.15 and 75.03 pJ.
 
 ### The latch events at the default chgtol
 The run at ss, -20 C that had stopped at the default chgtol 10 ns after the rising edge of cycle 28 met a latch and shifter event after the step had grown again following the clock ramp. The transistor run now places a breakpoint every 2 ns for 30 ns after each rising and each falling clock edge of cycles 0 to 28, and takes the default chgtol. On the same cut deck at tt, 27 C the default chgtol alone took 60,401 iterations (code 971), and with these breakpoints 65,354 (971), against 91,769 (972) at chgtol 1e-15. Each breakpoint restarts the step near 10 ps, so a 30 ns stretch holds about 45 points more than without them. A 5 ns spacing took 4 % fewer iterations in the whole transistor run at ss, -20 C with the same four codes (217,054 against 226,616), but it was run there alone, and the 2 ns spacing, which passed at all seven points, stays. trtol 20 in place of 7 took 20 % fewer iterations but moved the full-scale code by 4 with the static view and the default chgtol (968 against 972), so the run keeps trtol 7.
@@ -134,10 +152,10 @@ The run at ss, -20 C that had stopped at the default chgtol 10 ns after the risi
 A saved run of the same deck shows where the points go. The rising edge of a coarse firing holds 192 points in its first 30 ns: the bridge ramp, the output cells, the inject and clk_cmp shifters, rst_cs_b, the rst_cs shifter's latch, clk_cmp falling and the latch's reset, rst_cs, the window start, the window and the fire gate switch one after the other from 5 to 16 ns, and each takes 10 to 15 points. The falling edge holds 168 in 40 ns (the strobe, the latch, rst_cs closing, the window start and the window's detector resetting), and the close about 80. These are the column's own sequential events, not solver settings.
 
 ### The operating point at tt, 70 C ran out of iterations
-In the clean-clone run of .ci/run at commit 2ec7d2a the transistor run at tt, 70 C stopped at its operating point (dynamic gmin, true gmin and source stepping all failed), where probe runs at lines 0.05 mV away had converged. Its deck, run to the operating point alone at seven values of vb_pd from 0.9900 to 0.9914 V, failed at three of them with the default 100 Newton iterations and converged at all seven with 400 (option itl1), a limit on the solve and not a tolerance. The transistor run and the block runs now allow 400, and that run was stopped so that the whole of .ci/run could be run again on the repair. The same deck with the trim shifters on transistors converged at all seven lines with 100 iterations (run of 2026-12-21 after the clean-clone run at commit e04289f), so the fragility comes with the static view of the trim shifters, not the column's circuit; the 400 is a workaround at the solver, and the view's cause is not found (signoff/pending, trim-shifter-view).
+In the clean-clone run of .ci/run at commit 2ec7d2a the transistor run at tt, 70 C stopped at its operating point (dynamic gmin, true gmin and source stepping all failed), where probe runs at lines 0.05 mV away had converged. Its deck, run to the operating point alone at seven values of vb_pd from 0.9900 to 0.9914 V, failed at three of them with the default 100 Newton iterations and converged at all seven with 400 (option itl1), a limit on the solve and not a tolerance. The transistor run and the block runs now allow 400, and that run was stopped so that the whole of .ci/run could be run again on the repair. The same deck with the trim shifters on transistors converged at all seven lines with 100 iterations (run of 2026-12-21 after the clean-clone run at commit e04289f), so the fragility was first put down to the static view of the trim shifters. A later run of those decks at seven other lines from 0.9894 to 0.9922 V converged at all seven with 100 iterations and the first view, and with the present view (the shifter's own output inverter, above) at six of them, failing at 0.9894 V, where 400 converged. So no run has tied the fragility to the view or to the circuit, and the 400 stays a limit on the solve whose cause is not known (signoff/pending, operating-point-iterations).
 
 ### Inverter output cells stopped the run at ff
-The sequencer's output cells stay sg13g2_buf_1 (18 of them since the trim bits reach the static view of their shifters directly). sg13g2_inv_1 behind an inverting bridge would have saved 64 devices of the 32 cells then that every Newton iteration evaluates, and they ran at tt and ss, but at ff, -20 and 70 C the transistor run stopped 5 ns after pd falls ("trouble with node vddd"), also with a breakpoint every 1 ns there and with 9.6 pF on each bench supply node (probe runs of 2026-12-21). Earlier, inverters had stopped a run at tt, 27 C at a clock edge (108.5 us, chgtol 1e-15).
+Before the output cells were taken out (Output cells took a seventh of the transistor run, above), sg13g2_inv_1 behind an inverting bridge in place of sg13g2_buf_1 would have saved 64 devices of the 32 cells then that every Newton iteration evaluates, and they ran at tt and ss, but at ff, -20 and 70 C the transistor run stopped 5 ns after pd falls ("trouble with node vddd"), also with a breakpoint every 1 ns there and with 9.6 pF on each bench supply node (probe runs of 2026-12-21). Earlier, inverters had stopped a run at tt, 27 C at a clock edge (108.5 us, chgtol 1e-15).
 
 ### Single-output shifters broke the operating point at ff, 70 C
 Twenty-six level shifters drive a second output that no cell takes (the inverse of every inject line, of the 14 trim bits, of clk_cmp, of pd_h and of rst_cd_b), and the coarse and pedestal inject gates drive true outputs that no pull-up cell takes. A single-output copy of the shifter and a pull-down-only inject gate would have removed 60 hv devices, and the copy flipped within the shifter's own times at ss and at the four crossings, but with the buffer output cells the column's operating point at ff, 70 C then failed gmin and source stepping (probe run of 2026-12-21), so both stay as they were.
