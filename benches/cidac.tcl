@@ -1,6 +1,6 @@
 # c-ciDAC bench at the bias lines that the calibration sets at this corner. The cells fire
-# inside the column subcircuit, driven through the sequencer's output cells, the column's
-# level shifters, window and inject gates from scripted logic levels, as in the block runs.
+# inside the column subcircuit, driven from scripted logic levels with 0.2 ns edges through
+# the column's level shifters, window and inject gates, as in the block runs.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spicelog.tcl]

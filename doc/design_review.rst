@@ -131,27 +131,27 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
      - The window started from rst_cs_b, the fast output of the rst_cs shifter, while the pull-down reset gates hang on rst_cs, its slow output (1.8 ns against 7.3 ns after the input edge at ss, 1.65 V, -20 C). A pull-down unit that fires while its reset is still on delivers 1.7 % more charge at 4.5 ns and 31 % more at 3.0 ns, and the cidac bench's ideal simultaneous controls could not show it.
      - major
      - The window starts from a NOR of rst_cs and the inverse of rst_cs_b, so it opens after both reset edges. The cidac bench fires the cells through the column subcircuit, its shifters, window and inject gates, from the sequencer's output cells.
-     - ``cidac`` bench, row ``cidac_window_delay`` (0.1 %) at ss and ff, with a copy of the column whose window starts a further 12.4 ns (ss) and 10.9 ns (ff) later. Not met: 0.41 % at ss and 0.33 % at ff, every charge lower with the later start (clean-clone run of .ci/run at commit e04289f, 2026-12-21; 0.30 and 0.80 % at commit 60f4436). Listed in ``signoff/pending``.
+     - ``cidac`` bench, row ``cidac_window_delay`` (0.1 %) at ss and ff, with a copy of the column whose window starts a further 12.4 ns (ss) and 10.9 ns (ff) later. Not met: 0.34 % at ss and 0.35 % at ff (clean-clone run of .ci/run at commit 8c10661, 2026-12-21; 0.41 and 0.33 % at commit e04289f). Runs outside signoff on two copies that differ only in the start node (2026-12-21, design notes): with the delayed edge restored and at reltol 1e-6, every cell's charge read at its cs node moved by at most 0.05 % at ss and 0.09 % at ff for a start 7.9 and 8.7 ns later, while the bench's own delay also shortens the window by 0.9 ns (ss) and 2.0 ns (ff) and its reference is another deck. The bench has not been changed to the matched comparison. Listed in ``signoff/pending`` (third attempt).
    * - D2
      - Every corner converged only with chgtol 1e-16, about 1,030 timepoints an injecting cycle against about 650 at 1e-15. At the default chgtol the run stopped at the first close of the xu lift, also with 10 and 20 ns step limits, and a column job took 76 to 95 min of CI.
      - major
-     - The close comes after a quiet stretch, so the step that crosses it is 10 to 25 ns long, and a failed Newton step is never recovered because the kit's compiled models restart from the failed iterate. Smaller lifts, two detector designs, slow cascode gate pull-offs and larger decoupling were tried in the circuit and still stopped at the default chgtol (design notes). The block runs and the column run now place a breakpoint every 5 ns around each window close, from the close that the bias run times at the corner, and solve at the default chgtol; the transistor run also places one every 2 ns for 30 ns after each clock edge of cycles 0 to 28, where the latch and its shifters switch. The 14 trim shifters, whose bits change in no run of the column subcircuit except while every node is reset, are a block of their own with a static view, which takes about a quarter of the devices off every Newton iteration. Fewer evaluated devices elsewhere (inverter output cells, single-output shifters) were tried and dropped, because they broke the runs at ff (design notes). The column job still takes more than the 25 min of CPU that the budget allows, because each firing cycle holds about 400 points of the column's own sequential events; it stands in ``signoff/pending``.
-     - Column-subcircuit run of 40 firings at tt, ss, -20 C and ff, 70 C with the breakpoints (every earlier variant stopped). Transistor runs at the seven points outside signoff at fixed lines and trims (2026-12-21): at tt, 27 C and ss, -20 C 241,311 and 226,616 Newton iterations against 343,875 and 337,277, codes within one (README, run time). ``column`` bench at every corner in the clean-clone run of .ci/run at commit e04289f (2026-12-21): every run converged, with 220,299 to 293,812 Newton iterations, a transistor run of 31.0 to 42.5 min and a column job of 36.5 to 50.2 min with eight simulations on eight cores, still over the 25 min budget (``signoff/pending``).
+     - The close comes after a quiet stretch, so the step that crosses it is 10 to 25 ns long, and a failed Newton step is never recovered because the kit's compiled models restart from the failed iterate. Smaller lifts, two detector designs, slow cascode gate pull-offs and larger decoupling were tried in the circuit and still stopped at the default chgtol (design notes). The block runs and the column run now place a breakpoint every 5 ns around each window close, from the close that the bias run times at the corner, and solve at the default chgtol; the transistor run also places one every 2 ns for 30 ns after each clock edge of cycles 0 to 28, where the latch and its shifters switch. The 14 trim shifters, whose bits change in no run of the column subcircuit except while every node is reset, are a block of their own with a static view, which drives each trim bank through the shifter's own output inverter from an ideal latch node and takes about a quarter of the devices off every Newton iteration (every step of the model deck within 0.019 % of the shifters on transistors at tt, ss and ff). The sequencer's outputs reach the shifters as the bridges' 0.2 ns edges, without the 18 output cells that stood for the flow's. Inverter output cells and single-output shifters were tried and dropped, because they broke the runs at ff (design notes). The column job still takes more than the 25 min of CPU that the budget allows, because each firing cycle holds about 400 points of the column's own sequential events; it stands in ``signoff/pending``.
+     - Column-subcircuit run of 40 firings at tt, ss, -20 C and ff, 70 C with the breakpoints (every earlier variant stopped). Transistor runs at the seven points outside signoff at fixed lines and trims (2026-12-21): at tt, 27 C and ss, -20 C 241,311 and 226,616 Newton iterations against 343,875 and 337,277, codes within one (README, run time). ``column`` bench at every corner in the clean-clone run of .ci/run at commit 8c10661 (2026-12-21): every run converged, with 205,943 to 275,268 Newton iterations, a transistor run of 23.8 to 31.7 min and a column job of 28.6 to 38.2 min of CPU (against 220,299 to 293,812 iterations and 36.5 to 50.2 min of wall time a job at commit e04289f), still over the 25 min budget (``signoff/pending``).
    * - D3
      - The block runs and the cidac bench ran ``tran 2n`` with no step limit, which caps the step at 2 ns.
      - minor
      - The shared control head of the block runs, which the cidac bench also uses, takes the column run's 100 ns step limit.
-     - ``column`` and ``cidac`` benches at every corner (clean-clone run of .ci/run at commit e04289f, 2026-12-21, README).
+     - ``column`` and ``cidac`` benches at every corner (clean-clone runs of .ci/run at commits e04289f and 8c10661, 2026-12-21, README).
    * - D4
      - No row read the fine weights that the cidac bench prints, so a unit cell at twice its size, or a 32 cell at 1.0115 units a unit (0.37 LSB at the 32 transition), moved no row.
      - major
-     - Row ``cidac_fine_weights`` holds every fine weight of each polarity within 0.1 unit of its multiple at every corner. Not met: the 64 cells read 0.6 to 1.0 unit short, and the bench's in_dac steps carry the preamplifier's input nonlinearity (design notes). Three times the local decoupling was tried in a short deck only. The model's charge per weight and polarity, its mismatch draws and the coarse step's fall with xc are not built.
-     - ``cidac`` bench at tt, ss and ff: 0.77, 0.70 and 0.96 unit (clean-clone run of .ci/run at commit e04289f, 2026-12-21). Listed in ``signoff/pending``.
+     - Row ``cidac_fine_weights`` holds every fine weight of each polarity within 0.1 unit of its multiple at every corner. Not met: the 64 cells read 0.6 to 0.8 unit short, and the bench's in_dac steps carry the preamplifier's input nonlinearity (design notes). Three times the local decoupling was tried in a short deck only. The model's charge per weight and polarity, its mismatch draws and the coarse step's fall with xc are not built.
+     - ``cidac`` bench at tt, ss and ff: 0.79, 0.69 and 0.81 unit (clean-clone run of .ci/run at commit 8c10661, 2026-12-21). Listed in ``signoff/pending``.
    * - D5
      - The ci-cell's switch sits in the cascode's gate, a departure from the specification's block list, and each firing draws about 6.3 fF a unit of gate charge from its bias line, so the weights hold only at a line condition that no document stated.
      - major
      - The design notes and the README (Bias lines) state the departure with its reason and the line condition: 10 kOhm source impedance and 0.6 pF of local decoupling a column on each line.
-     - ``cidac`` bench at tt, which prints the 64 cells at 1, 10 and 100 kOhm a column (no row): 0.8 to 0.9 % more charge at 1 kOhm and 20.0 to 21.1 % less at 100 kOhm than at 10 kOhm (clean-clone run of .ci/run at commit e04289f, 2026-12-21).
+     - ``cidac`` bench at tt, which prints the 64 cells at 1, 10 and 100 kOhm a column (no row): 0.6 to 0.8 % more charge at 1 kOhm and 20.1 to 21.2 % less at 100 kOhm than at 10 kOhm (clean-clone run of .ci/run at commit 8c10661, 2026-12-21).
    * - D6
      - The d_cosim shim printed "Error: time reversal (A->B) in Icarus Shim VPI" in the column runs at ff, 70 C (116.51 us) and tt, -20 C (53.51 us). ngspice had stepped back by up to 0.8 ns after Icarus had advanced, and Icarus cannot step back, so it takes the inputs of that interval late. The bench ignored the message, so a conversion could have run on a control sequence that the analog solution no longer supports.
      - major

@@ -24,29 +24,29 @@ acacolumnsar is one column of a 10-bit column-parallel charge-injection SAR ADC 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, except where a row says that it comes from the model. Nothing is extracted yet. The limits are the specification's, or the project's own where the row says so. Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository at commit e04289f, as `.ci/run` runs it with an empty HOME, on 2026-12-21, on a machine with eight cores. Everything that was not met is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic with estimated wire loads, except where a row says that it comes from the model. Nothing is extracted yet. The limits are the specification's, or the project's own where the row says so. Unless a row names another run, every figure comes from one `signoff run signoff/acacolumnsar.toml` on a clean clone of this repository at commit 8c10661, as `.ci/run` runs it with an empty HOME, on 2026-12-21, on a machine with eight cores. Everything that was not met is listed in `signoff/pending` with its reason.
 
 At each corner the column bench first runs the bias and model runs, then the model's calibration, and then the transistor column with the lines and trims that it found. The column converts four column-line drops (0 to 98 % of full scale) after 20 us in power-down and the 25 wake-up cycles:
 
 | corner | vb_pd | vb_pu | coarse trim | pedestal trim | codes (model) | codes (schematic) | fit |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.049 V | 0.597 V | 55 | 35 | 8, 332, 657, 979 | 13, 331, 652, 971 | 0.75 LSB |
-| tt, 1.8 V, -20 C | 1.105 V | 0.556 V | 56 | 37 | 8, 334, 661, 985 | 13, 335, 660, 983 | 1.29 LSB |
-| tt, 1.8 V, 70 C | 0.991 V | 0.643 V | 53 | 32 | 8, 334, 660, 984 | 15, 330, 651, 970 | 1.36 LSB |
-| ss, 1.65 V, -20 C | 1.153 V | 0.343 V | 73 | 48 | 8, 333, 659, 983 | 12, 332, 652, 969 | 0.64 LSB |
-| ss, 1.65 V, 70 C | 1.041 V | 0.425 V | 73 | 42 | 8, 330, 654, 976 | 14, 326, 639, 948 | 0.55 LSB |
-| ff, 1.95 V, -20 C | 1.057 V | 0.767 V | 37 | 26 | 8, 334, 661, 985 | 14, 338, 667, 995 | 1.57 LSB |
-| ff, 1.95 V, 70 C | 0.939 V | 0.860 V | 39 | 24 | 8, 332, 658, 981 | 15, 332, 656, 979 | 1.11 LSB |
+| tt, 1.8 V, 27 C | 1.049 V | 0.597 V | 55 | 36 | 8, 332, 657, 980 | 13, 331, 652, 971 | 0.75 LSB |
+| tt, 1.8 V, -20 C | 1.105 V | 0.556 V | 57 | 38 | 8, 334, 659, 983 | 12, 334, 658, 980 | 0.89 LSB |
+| tt, 1.8 V, 70 C | 0.991 V | 0.643 V | 55 | 33 | 8, 332, 657, 980 | 14, 329, 649, 966 | 0.86 LSB |
+| ss, 1.65 V, -20 C | 1.152 V | 0.342 V | 73 | 49 | 8, 334, 660, 984 | 12, 332, 652, 969 | 0.64 LSB |
+| ss, 1.65 V, 70 C | 1.041 V | 0.425 V | 73 | 42 | 8, 331, 655, 976 | 15, 326, 640, 949 | 0.84 LSB |
+| ff, 1.95 V, -20 C | 1.057 V | 0.767 V | 37 | 27 | 8, 334, 661, 985 | 13, 337, 667, 995 | 1.87 LSB |
+| ff, 1.95 V, 70 C | 0.939 V | 0.861 V | 37 | 24 | 8, 334, 661, 987 | 15, 333, 659, 985 | 1.60 LSB |
 
-The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. The schematic's codes are fitted against the drops that the bench measures at the sampling instants (at tt, 27 C: 0.0, 163.1, 326.9 and 489.4 mV). The fit is the largest distance of a code from the least-squares line. The bias run refined its first guess of the lines at tt, -20 and 70 C, ss, -20 C and ff, 70 C (design notes, Calibration). The dark code lies 4 to 7 codes above the model's at every point, and the full-scale code between 10 codes above it (ff, -20 C) and 28 below it (ss, 70 C), because the model does not yet carry the dependence of a cell's charge on its node voltage (Model).
+The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. The schematic's codes are fitted against the drops that the bench measures at the sampling instants (at tt, 27 C: 0.0, 163.1, 326.9 and 489.4 mV). The fit is the largest distance of a code from the least-squares line. The bias run refined its first guess of the lines at tt, -20 and 70 C, ss, -20 C and ff, 70 C (design notes, Calibration). The dark code lies 4 to 7 codes above the model's at every point, and the full-scale code between 10 codes above it (ff, -20 C) and 27 below it (ss, 70 C), because the model does not yet carry the dependence of a cell's charge on its node voltage (Model).
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
 | fit_typical | within 2 LSB | 0.75 LSB | tt, 27 C | met |
-| fit_corners | within 4 LSB | 0.55 to 1.57 LSB at the six points | every corner, -20 and 70 C | met |
+| fit_corners | within 4 LSB | 0.64 to 1.87 LSB at the six points | every corner, -20 and 70 C | met |
 | droop | 488 uV | 233 uV (leakage into in_dac 8.5 pA, xc -1.0 pA, xd -7.4 pA, xu 8.1 pA) | ff, 70 C | met |
 | noise (estimate) | 250 uV | 200 uV tt, 177 uV ss, 228 uV ff | every corner | met |
-| energy | 80 pJ | 75.1 pJ | tt, 1.8 V, 27 C | met |
+| energy | 80 pJ | 75.0 pJ | tt, 1.8 V, 27 C | met |
 | powerdown | 10 nA | 1.00 nA | ff, 70 C | met |
 | dnl, inl | 0.6 LSB, 2 LSB | the model has no linearity records yet | | pending |
 | trim_search | 1 code | the trim search has not run on transistors yet | | stretch, not built |
@@ -57,12 +57,12 @@ The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. T
 | conversion_cycles | 40 | 28 from start to code_valid | Icarus | met |
 | route_violations, setup_slack, hold_slack | | no flow yet | | pending |
 | cidac_coarse_spread (project) | 0.25 % | 0.32 % tt, 0.37 % ss, 0.28 % ff | every corner | not met, pending |
-| cidac_coarse_trim_low and high (project) | -12 % and +12 % | -15.6 / +15.1 % tt, -14.3 / +13.9 % ss, -17.2 / +16.5 % ff | every corner | met |
-| cidac_pedestal (project) | 110 to 130 LSB | 117.5 tt, 112.2 ss, 123.6 ff | every corner | met |
-| cidac_pu_pd (project) | within 2 % | +0.03 % tt, -0.02 % ss, +0.04 % ff | every corner | met |
-| cidac_xd_floor (project) | 100 mV | 129 mV tt, -99 mV ss, 364 mV ff | every corner | not met at ss, pending |
-| cidac_fine_weights (project) | 0.1 unit | 0.77 tt, 0.70 ss, 0.96 ff | every corner | not met, pending |
-| cidac_window_delay (project) | 0.1 % | 0.41 % ss (12.4 ns later), 0.33 % ff (10.9 ns later) | ss, ff | not met, pending |
+| cidac_coarse_trim_low and high (project) | -12 % and +12 % | -15.6 / +15.1 % tt, -14.3 / +13.8 % ss, -17.1 / +16.5 % ff | every corner | met |
+| cidac_pedestal (project) | 110 to 130 LSB | 117.1 tt, 111.9 ss, 123.5 ff | every corner | met |
+| cidac_pu_pd (project) | within 2 % | -0.00 % tt, +0.05 % ss, +0.04 % ff | every corner | met |
+| cidac_xd_floor (project) | 100 mV | 130 mV tt, -98 mV ss, 366 mV ff | every corner | not met at ss, pending |
+| cidac_fine_weights (project) | 0.1 unit | 0.79 tt, 0.69 ss, 0.81 ff | every corner | not met, pending |
+| cidac_window_delay (project) | 0.1 % | 0.34 % ss (12.4 ns later), 0.35 % ff (10.9 ns later) | ss, ff | not met, pending |
 | window_length (project) | 120 to 240 ns | 172 to 207 ns (174 tt -20 C, 202 tt 70 C, 183 ss -20 C, 207 ss 70 C, 172 ff -20 C, 201 ff 70 C) | every corner, -20 and 70 C | met |
 | window_strobe (project) | 3 taus | 2.63 at ss, 70 C (tau 109 ns); 3.11 to 4.83 elsewhere | every corner, -20 and 70 C | not met, pending |
 | level_shifter_flip (project) | 50 ns | 8.35 ns worst, 5.64 ns best | ss, -20 C, vdda 1.65 and 1.95 V, vddd 1.08 and 1.32 V | met |
@@ -88,71 +88,75 @@ The energy of a conversion at tt splits by supply strap as follows (column bench
 |---|---|
 | preamplifier | 25.7 |
 | latch | 1.7 |
-| level shifters | 20.9 |
+| level shifters | 20.8 |
 | inject window | 9.1 |
 | ci-cells and inject gates | 15.1 |
 | bias lines | 2.5 |
-| total | 75.1 |
+| total | 75.0 |
 
 The preamplifier tail (0.5 uA for 29 cycles) and the level shifters dominate. The first cut's 116 pJ had 31 pJ in the starved-inverter window and 18 pJ in the dn lines, which loaded the select devices of every unit.
 
 ### This release
 
-The cidac bench fires every cell through the column's own shifters, window and inject gates (design review, D1), at the lines of its bias run. It prints every fine weight in unit cells, and two project rows hold them: cidac_fine_weights holds each weight within 0.1 unit of its multiple, and cidac_window_delay holds the unit and 32-unit charges within 0.1 % when the window starts a further 11 to 12 ns later. From the clean-clone run at commit e04289f:
+The sequencer's outputs reach the column's shifters as the bridges' 0.2 ns edges, without the 18 output cells (sg13g2_buf_1) that stood for the flow's, and the block and cidac runs take their logic inputs with the same edges. The static view of the 14 trim shifters now drives each trim bank through the shifter's own output inverter, from an ideal latch node, and reads every step of the model deck within 0.019 % of the shifters on transistors at tt, ss and ff (design notes). Every ngspice run of the column and cidac benches runs under `/usr/bin/time`, and the benches print its CPU time (block_cpu_seconds and run_cpu_seconds, cpu_seconds). Nothing else in the circuit changed.
+
+The cidac bench fires every cell through the column's own shifters, window and inject gates (design review, D1), at the lines of its bias run. It prints every fine weight in unit cells, and two project rows hold them: cidac_fine_weights holds each weight within 0.1 unit of its multiple, and cidac_window_delay holds the unit and 32-unit charges within 0.1 % when the window starts a further 11 to 12 ns later. From the clean-clone run at commit 8c10661:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| vb_pd, vb_pu (V) | 1.0490, 0.5968 | 1.1525, 0.3425 | 0.9385, 0.8604 |
-| coarse_spread_pct (at most 0.25) | 0.319 | 0.372 | 0.282 |
-| coarse_trim_low, coarse_trim_high (%) | -15.65, +15.14 | -14.31, +13.89 | -17.15, +16.54 |
-| pedestal_lsb (110 to 130) | 117.5 | 112.2 | 123.6 |
-| pu_pd_error_pct (within 2) | +0.027 | -0.017 | +0.036 |
-| xd_floor_margin_mv (at least 100) | 129.1 | -99.0 | 364.4 |
-| fine_weight_error_units (at most 0.1) | 0.769 | 0.696 | 0.959 |
-| window_delay_shift_pct (at most 0.1) | not run | 0.413 (12.4 ns later) | 0.335 (10.9 ns later) |
-| lsb_uv, coarse_lsb, window_ns | 504.6, 112.0, 187.8 | 502.1, 107.8, 181.0 | 503.8, 116.7, 197.9 |
+| vb_pd, vb_pu (V) | 1.0490, 0.5970 | 1.1524, 0.3423 | 0.9385, 0.8605 |
+| coarse_spread_pct (at most 0.25) | 0.320 | 0.375 | 0.283 |
+| coarse_trim_low, coarse_trim_high (%) | -15.59, +15.07 | -14.27, +13.84 | -17.09, +16.46 |
+| pedestal_lsb (110 to 130) | 117.1 | 111.9 | 123.5 |
+| pu_pd_error_pct (within 2) | -0.001 | +0.046 | +0.037 |
+| xd_floor_margin_mv (at least 100) | 130.1 | -97.9 | 365.6 |
+| fine_weight_error_units (at most 0.1) | 0.790 | 0.690 | 0.813 |
+| window_delay_shift_pct (at most 0.1) | not run | 0.339 (12.4 ns later) | 0.346 (10.9 ns later) |
+| lsb_uv, coarse_lsb, window_ns | 505.0, 111.8, 187.8 | 502.0, 107.7, 181.1 | 503.0, 116.8, 197.9 |
+| CPU of the job (min) | 29.7 | 28.8 | 28.0 |
 
-The pedestal, both coarse-trim rows and cidac_pu_pd are met at every corner. The coarse spread, the xd floor at ss, the fine weights and the window delay are not met and stand in `signoff/pending`. The 64 cells read 0.6 to 1.0 unit short, partly because the bench's in_dac steps carry the preamplifier's input nonlinearity near balance (design notes).
+The pedestal, both coarse-trim rows and cidac_pu_pd are met at every corner. The coarse spread, the xd floor at ss, the fine weights and the window delay are not met and stand in `signoff/pending`. The 64 cells read 0.6 to 0.8 unit short, partly because the bench's in_dac steps carry the preamplifier's input nonlinearity near balance (design notes). The window-delay figure compares the main deck's front with a copy of the column whose start passes through an RC delay; runs outside signoff with two copies that differ only in the start node, the delayed edge restored by two inverters and reltol 1e-6 moved every cell's charge, read at its cs node, by at most 0.05 % at ss and 0.09 % at ff for a start 7.9 and 8.7 ns later, while the bench's own comparison also shortens the window by 0.9 to 2.0 ns (design notes, Window started before the pull-down resets had opened). The bench was not changed to that comparison, which would cost about 9 min more of CPU at ss and ff.
 
-The column bench records the sequencer's d_cosim inputs and outputs (events.vcd in the run folder) and replays the RTL in Icarus from the recorded inputs with the run's trims. It fails if any output differs in value, or an edge by more than 1 ns, and prints time_reversals, replay_mismatches and replay_largest_shift_ns (design review, D6). In the clean-clone run the shim printed two time-reversal messages at ff, -20 C and none elsewhere; every replay agreed, with a largest shift of 2 ps at every point.
+The column bench records the sequencer's d_cosim inputs and outputs (events.vcd in the run folder) and replays the RTL in Icarus from the recorded inputs with the run's trims. It fails if any output differs in value, or an edge by more than 1 ns, and prints time_reversals, replay_mismatches and replay_largest_shift_ns (design review, D6). In the clean-clone run at commit 8c10661 the shim printed no time-reversal message (two at ff, -20 C in the run at commit e04289f); every replay agreed, with a largest shift of 2 ps at every point.
 
 The level_shifter and powerdown benches were run at the four crossed corners on the release before this one (signoff sim of the crossed configuration, 2026-12-21) and read as in the crossed-corner report (5.64 to 7.79 ns, 0.038 to 1.00 nA). The cidac bench on the column's path was run at the four crossings on 2026-12-21 (signoff sim of the crossed configuration on the code of commit e04289f): the coarse spread misses at three of them (0.28 to 0.47 %) and the xd floor at two (54.1 mV fast and hot at 1.65 V, -142.1 mV with slow transistors and fast passives), as in the crossed-corner report of the release before, and every other row of the bench is met (`signoff/pending`, crossed-corners).
 
 ## Run time
 
-A column job is the bias run (and, where its first guess of a line lies outside its two settings, a refining bias run), the model run, the model's calibration and the transistor run, which covers 20 us in power-down, the 25 wake-up cycles and four conversions (198.5 us). The transistor run solves with KLU (Sparse 1.3 factorizes about 60 times slower at -20 C), trtol 7 (the bridges would lower it to 1), the default chgtol, a 1 fS shunt on every node, 400 Newton iterations for the operating point (design notes) and a 100 ns step limit. Every cycle that fires cells gets a breakpoint every 5 ns from 25 ns before the earliest window close that the bias run timed to 20 ns after the latest, the 60 ns after pd falls get one every 1 ns, and the 30 ns after every rising and falling clock edge of cycles 0 to 28 one every 2 ns, because a Newton step that fails across such an event is never recovered (design notes, Column run). The block runs take the window-close breakpoints at the default chgtol, and the bias run places them from 110 to 250 ns until it has timed the close. The 14 trim shifters, whose bits hold still in the transistor run and change only during resets in the block and cidac runs, take a static view (the shifter's rail or 0 behind 4 kOhm) in every run of the column subcircuit; the powerdown bench keeps them on transistors.
+A column job is the bias run (and, where its first guess of a line lies outside its two settings, a refining bias run), the model run, the model's calibration and the transistor run, which covers 20 us in power-down, the 25 wake-up cycles and four conversions (198.5 us). The transistor run solves with KLU (Sparse 1.3 factorizes about 60 times slower at -20 C), trtol 7 (the bridges would lower it to 1), the default chgtol, a 1 fS shunt on every node, 400 Newton iterations for the operating point (design notes) and a 100 ns step limit. Every cycle that fires cells gets a breakpoint every 5 ns from 25 ns before the earliest window close that the bias run timed to 20 ns after the latest, the 60 ns after pd falls get one every 1 ns, and the 30 ns after every rising and falling clock edge of cycles 0 to 28 one every 2 ns, because a Newton step that fails across such an event is never recovered (design notes, Column run). The block runs take the window-close breakpoints at the default chgtol, and the bias run places them from 110 to 250 ns until it has timed the close. The sequencer's outputs reach the column's shifters as the bridges' 0.2 ns edges, with no output cells, and the block and cidac runs take their logic inputs with the same edges. The 14 trim shifters, whose bits hold still in the transistor run and change only during resets in the block and cidac runs, take a static view in every run of the column subcircuit: an ideal latch node drives the shifter's own output inverter, which drives the trim bank; the powerdown bench keeps them on transistors. Every ngspice process of the column and cidac benches runs under `/usr/bin/time`, and the benches print its CPU time.
 
-The table compares transistor runs outside signoff at fixed lines and trims. The first rows are at the lines and trims of the clean-clone run at commit 404693b (tt, 27 C: vb_pd 1.038 V, vb_pu 0.596 V, trims 63 and 44; ss, -20 C: 1.154 V, 0.330 V, 79 and 56), the others at those of the clean-clone run at commit 6bc37f6 (tt, 27 C: 1.0492 V, 0.5969 V, 55 and 36; ss, -20 C: 1.1524 V, 0.3424 V, 73 and 49). They ran on 2026-12-21 on eight cores with six to ten simulations sharing them, so the CPU minutes are those of a loaded machine.
+The table compares transistor runs outside signoff at fixed lines and trims. The first rows are at the lines and trims of the clean-clone run at commit 404693b (tt, 27 C: vb_pd 1.038 V, vb_pu 0.596 V, trims 63 and 44; ss, -20 C: 1.154 V, 0.330 V, 79 and 56), the others at those of the clean-clone run at commit 6bc37f6 (tt, 27 C: 1.0492 V, 0.5969 V, 55 and 36; ss, -20 C: 1.1524 V, 0.3424 V, 73 and 49). The runs up to the first static view ran on 2026-12-21 on eight cores with six to ten simulations sharing them; the rows of this release are the column bench of this release with those lines and trims put in after its calibration (`signoff sim`, 2026-12-21, with two to twelve simulations on the eight cores). A CPU minute on the loaded machine is dearer than on a quiet one, so the Newton iterations are the firmer measure.
 
 | run | corner | codes | accepted timepoints | rejected | Newton iterations | CPU |
 |---|---|---|---|---|---|---|
 | circuit and settings of commit ec7aa1c (chgtol 1e-16), 404693b lines | tt, 27 C | 11, 328, 648, 968 | 98,869 | 38,751 | 464,030 | 74.9 min |
 | the same circuit at the default chgtol with breakpoints from 110 to 250 ns, 404693b lines | tt, 27 C | 11, 328, 647, 967 | 44,133 | 11,879 | 218,524 | 36.3 min |
 | circuit and settings of commit f83bbc5 (chgtol 1e-15, trim shifters on transistors), 6bc37f6 lines | tt, 27 C | 13, 331, 653, 972 | 69,543 | 25,034 | 343,875 | 59.6 min |
-| this release (static trim view, default chgtol, clock-edge breakpoints), 6bc37f6 lines | tt, 27 C | 13, 331, 652, 971 | 53,269 | 11,856 | 241,311 | 31.9 min |
+| circuit and settings of commit e04289f (first static trim view, default chgtol, clock-edge breakpoints, output cells), 6bc37f6 lines | tt, 27 C | 13, 331, 652, 971 | 53,269 | 11,856 | 241,311 | 31.9 min |
+| this release (no output cells, static view through the shifter's output inverter), 6bc37f6 lines | tt, 27 C | 13, 331, 652, 971 | 51,525 | 10,346 | 224,118 | 24.9 min |
 | circuit and settings of commit ec7aa1c (chgtol 1e-16), 404693b lines | ss, -20 C | 10, 324, 639, 948 | 99,741 | 38,392 | 452,600 | 72.4 min |
 | the same circuit at the default chgtol with breakpoints from 110 to 250 ns, 404693b lines | ss, -20 C | 10, 324, 637, 947 | 44,314 | 12,085 | 209,413 | 34.7 min |
 | circuit and settings of commit f83bbc5, 6bc37f6 lines | ss, -20 C | 12, 332, 653, 970 | 70,401 | 25,749 | 337,277 | 58.7 min |
-| this release, 6bc37f6 lines | ss, -20 C | 12, 332, 652, 969 | 52,661 | 11,598 | 226,616 | 30.2 min |
+| circuit and settings of commit e04289f, 6bc37f6 lines | ss, -20 C | 12, 332, 652, 969 | 52,661 | 11,598 | 226,616 | 30.2 min |
+| this release, 6bc37f6 lines | ss, -20 C | 12, 332, 652, 969 | 51,806 | 11,131 | 218,172 | 24.5 min |
 
-Against the settings of commit f83bbc5, this release's transistor run takes 1.4 to 1.5 times fewer Newton iterations, each about 24 % cheaper, and moves no code by more than one. The same settings at the other five points, at the lines and trims of the 6bc37f6 run, took 29.7 min (ss, 70 C), 32.2 min (tt, -20 C), 32.8 min (tt, 70 C), 36.2 min (ff, -20 C) and 39.7 min (ff, 70 C) of CPU, with 220,659 to 291,626 Newton iterations, so ff, 70 C is the slowest point. A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, and trtol 20 took 20 % fewer iterations but moved it by 4, so the runs keep the sign-off's reltol 1e-4 and trtol 7. Inverter output cells and single-output shifters, 124 devices fewer, stopped the runs at ff (design notes). The remaining points are the column's own sequential events: the rising edge of a firing cycle holds about 190 points in its first 30 ns, in a chain of about twelve transitions from the output cells through the shifters, the latch's reset, rst_cs, the window start and the window to the fire gates (design notes).
+Against the settings of commit ec7aa1c, the same circuit at the default chgtol with the close breakpoints moved no code by more than one at tt, 27 C and by two (one code) at ss, -20 C, at the 404693b lines. At the 6bc37f6 lines this release moves no code by more than one against commit f83bbc5 and takes 1.5 times fewer Newton iterations (2.1 times fewer than commit ec7aa1c took at the 404693b lines). Taking out the output cells, with the present trim view, cut the Newton iterations by 7 % at tt, 27 C and 4 % at ss, -20 C, and the CPU of a three-conversion probe at tt by 15 % (design notes). A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, trtol 20 took 20 % fewer iterations but moved it by 4, and trapezoidal integration took 18 % fewer iterations on one conversion but moved its code by 2, so the runs keep the sign-off's reltol 1e-4, trtol 7 and gear. Inverter output cells and single-output shifters stopped the runs at ff (design notes). The remaining points are the column's own sequential events: with the output cells, the rising edge of a firing cycle held about 190 points in its first 30 ns, in a chain of about twelve transitions from the output cells through the shifters, the latch's reset, rst_cs, the window start and the window to the fire gates (design notes), and the output cells were one link of that chain.
 
-The static view is an ideal source between the trim register and the trim banks, and it is not yet faithful: it reads the pedestal step at trim code 127 0.34 % larger than the shifters on transistors, and it made the operating point at tt, 70 C need 400 Newton iterations (`signoff/pending`, trim-shifter-view). The bias and model runs took 352 s of CPU at tt, 27 C with the static trim view against 463 s with the shifters (probe runs of 2026-12-21, loaded machine). The cidac bench at tt took 40.8 min of CPU with the static view in its column decks against 47.9 min without (`signoff sim`, 2026-12-21, loaded machine).
-
-In the clean-clone run of `.ci/run` at commit e04289f on 2026-12-21, on a machine with eight cores, `.ci/run` took 83.3 min of wall time, and `signoff run` 82.6 min of wall time and 505 min of user CPU, against 6779 s (113 min) in the CI run of the release before. Each job had a core to itself among eight simulations, so a job's wall time, which the bench prints, stands for its CPU time, which was not recorded job by job:
+In the clean-clone run of `.ci/run` at commit 8c10661 on 2026-12-21, on a machine with eight cores, `.ci/run` took 78.3 min of wall time, and `signoff run` 77.6 min of wall time and 399 min of user CPU (505 min at commit e04289f). For most of its first 50 min two to six probe simulations of the window-delay study and the rows above ran beside it, so its wall time is longer than on a quiet machine; the CPU times below are each ngspice process's own:
 
 | column job | tt, 27 C | tt, -20 C | tt, 70 C | ss, -20 C | ss, 70 C | ff, -20 C | ff, 70 C |
 |---|---|---|---|---|---|---|---|
-| block runs (min) | 5.9 | 7.8 | 7.5 | 7.7 | 5.5 | 6.1 | 7.8 |
-| transistor run (min) | 34.0 | 34.5 | 35.1 | 32.1 | 31.0 | 37.6 | 42.5 |
-| Newton iterations | 239,031 | 242,760 | 245,700 | 227,782 | 220,299 | 267,723 | 293,812 |
-| accepted, rejected timepoints | 53,264, 11,875 | 54,108, 12,286 | 52,881, 11,381 | 52,672, 11,665 | 51,156, 10,708 | 55,271, 12,916 | 54,794, 12,013 |
+| block runs, CPU (min) | 5.1 | 6.6 | 6.4 | 7.0 | 4.8 | 5.2 | 6.5 |
+| transistor run, CPU (min) | 25.8 | 25.5 | 26.3 | 25.2 | 23.8 | 29.1 | 31.7 |
+| job, CPU (min) | 30.9 | 32.2 | 32.8 | 32.2 | 28.6 | 34.3 | 38.2 |
+| Newton iterations | 222,934 | 223,933 | 233,143 | 217,834 | 205,943 | 252,738 | 275,268 |
+| accepted, rejected timepoints | 51,468, 10,331 | 52,033, 10,278 | 50,998, 10,794 | 51,827, 11,113 | 49,651, 9,848 | 53,627, 11,612 | 52,769, 10,590 |
 
-The cidac bench took 40.9 min at tt, 37.5 min at ss and 37.1 min at ff. Every column job still takes more than the 25 min of CPU budgeted, and `.ci/run` more than the 60 min aimed at, because the ten jobs of 36 to 50 min fill the eight cores twice (the cidac jobs at ss and ff started only when the column jobs had ended). Both stand in `signoff/pending` (column-run-time, cidac-run-time). Listing the cidac bench first, so that its three jobs start beside five column jobs, might shorten the run, since two column jobs would then wait instead; it has not been tried.
+The cidac bench took 29.7 min of CPU at tt, 28.8 min at ss and 28.0 min at ff (40.9, 37.5 and 37.1 min of wall time with eight simulations on eight cores at commit e04289f). Every column job still takes more than the 25 min of CPU budgeted, and `.ci/run` more than the 60 min aimed at: ten jobs of 28 to 38 min fill the eight cores twice, and the cidac jobs at ss and ff start only when column jobs end. Both stand in `signoff/pending` (column-run-time, cidac-run-time). Listing the cidac bench first, so that its three jobs start beside five column jobs, might shorten the run, since two column jobs would then wait instead; it has not been tried.
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys with read_slang, tclsh 8.6, and the sign-off command `signoff`. `signoff` is the project's sign-off: `signoff run signoff/acacolumnsar.toml` runs every bench at every corner and prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys with read_slang, tclsh 8.6, GNU time (`/usr/bin/time`, which the column and cidac benches run every ngspice process under to record its CPU time), and the sign-off command `signoff`. `signoff` is the project's sign-off: `signoff run signoff/acacolumnsar.toml` runs every bench at every corner and prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The main job, one run of the whole column on transistors at the typical corner with the sequencer RTL in the loop, printing the four codes:
 
@@ -185,11 +189,11 @@ The ci-cells switch their cascode gates between the bias line and a rail, becaus
 
 | source impedance a column | pull-down 64 | pull-up 64 |
 |---|---|---|
-| 1 kOhm | +0.9 % | +0.8 % |
+| 1 kOhm | +0.6 % | +0.8 % |
 | 10 kOhm | reference | reference |
-| 100 kOhm | -21.1 % | -20.0 % |
+| 100 kOhm | -21.2 % | -20.1 % |
 
-The charges are against those at 10 kOhm in the same run (cidac bench at tt in the clean-clone run of .ci/run at commit e04289f). Only these ratios are meaningful, because each section's own unit step reads about 5 % low in that bench (design notes). A line of 1 kOhm a column moves the 64 cells by under 1 %, and one of 100 kOhm loses a fifth of their charge.
+The charges are against those at 10 kOhm in the same run (cidac bench at tt in the clean-clone run of .ci/run at commit 8c10661). Only these ratios are meaningful, because each section's own unit step reads about 5 % low in that bench (design notes). A line of 1 kOhm a column moves the 64 cells by under 1 %, and one of 100 kOhm loses a fifth of their charge.
 
 ## Conversion
 
@@ -223,7 +227,7 @@ Power-down in a calibration drops it and leaves the trims at the codes of the in
 
 The real-number model (model/acacolumnsar_model.sv) is a charge model of the c-ciDAC and the comparator, driven by the same sequencer RTL in Icarus. in_dac, xc, xd and xu are the nodes of the capacitor network of the cidac_array schematic (unit counts of each series and node capacitor, 3.756 fF a unit, and the routing estimates). Every firing is a charge packet on its node, redistributed by charge conservation, and every closed switch holds its node. The comparator decides in_dac - in_sig - offset plus a seeded Gaussian noise draw. Each cell's charge comes from a step measured on the transistors at the corner and converted to charge through the same network: the pull-down and pull-up units, the coarse and pedestal cells at trim codes 0, 64 and 127 (interpolated quadratically between them), and the pull-up groups 32+16+8 and 64+32+16 fired on one edge. The offset is the shift that the sampling and auto-zero switches leave between in_dac and in_sig, and alpha is the ratio of in_sig to the column line.
 
-The column bench runs the model's calibration at each corner before the transistor run. Both block simulations run the column subcircuit itself, driven through the sequencer's output cells from scripted logic levels instead of the sequencer, so that every control reaches the cells through the column's own level shifters, headers and inject window (the trim bits, which change only while every node is reset, reach the static view of their shifters directly; Run time):
+The column bench runs the model's calibration at each corner before the transistor run. Both block simulations run the column subcircuit itself, driven from scripted logic levels with the 0.2 ns edges of the transistor run's bridges instead of the sequencer, so that every control reaches the cells through the column's own level shifters, headers and inject window (the trim bits, which change only while every node is reset, reach the static view of their shifters; Run time):
 
 1. A bias run fires a 32-unit pull-down and pull-up at two settings of each bias line, interpolates vb_pd to a column LSB of 505 uV and vb_pu to the same step, and times the inject window's close for the breakpoints of the later runs.
 2. A model run at those lines takes the conversion's front end through sampling, auto-zero and the xu lift, then fires the pedestal and coarse cells at codes 64, 0 and 127, the 32-unit cells and the two pull-up groups, and measures alpha with a 60 mV pixel step.

@@ -79,6 +79,23 @@ A second look, at ss, 1.65 V, -20 C, on the bench's own decks cut to the front (
 
 So the delayed copy does not change the start alone: it also shortens the window and changes how the cell starts, and a comparison that moves the start and nothing else is not built. The row stays pending (second attempt).
 
+A third look (runs of 2026-12-21 outside signoff, on the bench's front cut to 8.95 us, at the lines of the column bench's bias runs at ss, -20 C and ff, 70 C in the clean-clone run of .ci/run at commit 8c10661: vb_pd 1.1524 and 0.9385 V, vb_pu 0.3423 and 0.8605 V) compared two copies of the column that carry the same delay devices and differ only in the node that starts the window, so that the two decks are alike but for the start. Each charge was read two ways: as the bench reads it, an in_dac step, and as the swing of the cell's own cs node over its window, which is the cell's charge over its cs capacitance. The figures are the late copy against the early one, in %:
+
+| copy | corner, reltol | start later by | window | in_dac: pd1, pu1, pd32, pu32 | cs swing: pd1, pu1, pd32, pu32 |
+|---|---|---|---|---|---|
+| the bench's delay | ss, 1e-5 | 12.5 ns | 0.8 ns shorter | -0.19, -0.17, -0.03, -0.07 | -0.05, -0.08, -0.03, -0.04 |
+| the bench's delay | ss, 1e-6 | 12.5 ns | 0.9 ns shorter | -0.09, +0.06, -0.05, -0.09 | -0.04, -0.05, -0.04, -0.05 |
+| the bench's delay | ff, 1e-5 | 10.7 ns | 2.0 ns shorter | +0.11, -0.14, -0.14, -0.27 | -0.08, -0.08, -0.10, -0.15 |
+| the bench's delay | ff, 1e-6 | 10.8 ns | 2.0 ns shorter | -0.47, -0.30, -0.15, -0.27 | -0.10, -0.14, -0.11, -0.14 |
+| edge restored by two inverters in both copies | ss, 1e-5 | 7.9 ns | 0.3 ns longer | -0.23, -0.19, -0.01, 0.00 | -0.26, -0.13, -0.01, 0.00 |
+| edge restored | ss, 1e-6 | 7.9 ns | 0.2 ns longer | -0.03, -0.23, +0.01, +0.02 | -0.05, -0.03, +0.01, +0.01 |
+| edge restored | ff, 1e-5 | 8.7 ns | 1.1 ns shorter | +0.11, -0.69, -0.10, -0.19 | -0.25, -0.17, -0.08, -0.09 |
+| edge restored | ff, 1e-6 | 8.7 ns | 1.1 ns shorter | -0.06, -0.22, -0.09, -0.16 | -0.09, -0.08, -0.06, -0.08 |
+
+Three things follow. A reference taken from the main deck, as the bench takes it, differs from the late copy in more than the start: with matched copies the bench's own delay moves the charges at ss by at most 0.09 % at 1e-6, against the 0.41 % the bench reads. At reltol 1e-5 a unit charge scatters by 0.1 to 0.25 % between two decks, whichever way it is read, and an in_dac unit step of 470 uV lies within about 0.3 % of the Newton tolerance even at 1e-6 (reltol times in_dac, about 1.4 to 1.7 uV), so only the cs swing at 1e-6 resolves the row's 0.1 % on a unit. And the bench's delay shortens the window, by 0.9 ns at ss and 2.0 ns at ff, which at ff alone takes about 0.1 % from every charge. With the edge restored and at 1e-6, every cell's cs swing moved by at most 0.05 % at ss and 0.09 % at ff for a start 7.9 and 8.7 ns later (short of the 10 ns that the row asks for, because the restoring inverters sharpen the delayed edge), while the window at ff was still 1.1 ns shorter, so none of these runs shows a dependence of the charge on the time from the reset edges beyond the row's 0.1 %. The in_dac steps of the pull-up cells still moved by 0.22 % (unit, both corners) and 0.16 % (32 cell, ff), against 0.08 % on their cs nodes, and that difference was not traced.
+
+The bench was not changed: the comparison that these runs support (matched copies with the edge restored, at reltol 1e-6, each charge read at its cell) costs two front decks of about 6 min of CPU each at ss and ff, about 9 min more a job than the present single late deck at 1e-5, and it reads the charge in a way that the bench's other rows do not. The row stays pending with the bench's figure (third attempt).
+
 ### Fine weights on the column's path
 On the column's path the cidac bench reads the 64 cells 0.55 to 0.73 unit short of 64 units (pull-down 63.56, 63.46 and 63.35, pull-up 63.27, 63.41 and 63.35 at tt, ss and ff) and the 32 cells 0.08 to 0.21 unit short, against the 0.1 unit that the fine-weight row allows.
 
@@ -87,18 +104,18 @@ The unit step on in_dac depends on where in_dac sits. In the bench's front, righ
 One attempt was made on the decoupling, in a short deck at tt that fires the units, the 32 cells and the 64 cells once each after the lift. With the column's 0.6 pF a line the 64 cells read 2.0105 (pull-down) and 2.0096 (pull-up) times the 32 cells, and with 3.0 pF a line (45 um square) 1.9998 and 2.0021, so the stiffer line moved the 64 cell by about 0.5 % against the 32 cell. That deck's unit steps are the front's low ones, and its weights in units (67.0 and 66.3 for the pull-down 64) do not carry over to the row. The larger decoupling was not run through the bench, and the column keeps 0.6 pF. The row stands in signoff/pending.
 
 ### Bias-line condition
-The ci-cell switches sit in the cascode's gate, not under the cascode as in the specification's block list, for the reason given in "Cascode on the node, switches under it". Every firing therefore charges the cascode gates of its cells from vb_pd or vb_pu, about 6.3 fF a unit, and the fine weights hold only for a stated line. The figures of the cidac and column benches hold for a source impedance of 10 kOhm a column on each line with 0.6 pF of local decoupling a column (xdecap_pd and xdecap_pu). At tt the cidac bench fires the units and the 64 cells after a reset of every node at three source impedances, with the same decoupling:
+The ci-cell switches sit in the cascode's gate, not under the cascode as in the specification's block list, for the reason given in "Cascode on the node, switches under it". Every firing therefore charges the cascode gates of its cells from vb_pd or vb_pu, about 6.3 fF a unit, and the fine weights hold only for a stated line. The figures of the cidac and column benches hold for a source impedance of 10 kOhm a column on each line with 0.6 pF of local decoupling a column (xdecap_pd and xdecap_pu). At tt the cidac bench fires the units and the 64 cells after a reset of every node at three source impedances, with the same decoupling (clean-clone run of .ci/run at commit 8c10661, 2026-12-21):
 
 | source impedance a column | pull-down 64 (units) | pull-up 64 (units) |
 |---|---|---|
-| 1 kOhm | 67.60 | 67.30 |
-| 10 kOhm | 67.20 | 66.82 |
-| 100 kOhm | 52.86 | 53.45 |
+| 1 kOhm | 67.25 | 67.24 |
+| 10 kOhm | 66.88 | 66.74 |
+| 100 kOhm | 52.67 | 53.31 |
 
-The units are each section's own unit steps, taken with in_dac at the auto-zero level, which read about 5 % low (see "Fine weights on the column's path"), so only the ratios between the rows carry over. A 1 kOhm line gives the 64 cells 0.6 to 0.7 % more charge than the 10 kOhm line, and a 100 kOhm line takes about 21 % from them.
+The units are each section's own unit steps, taken with in_dac at the auto-zero level, which read about 5 % low (see "Fine weights on the column's path"), so only the ratios between the rows carry over. A 1 kOhm line gives the 64 cells 0.6 to 0.8 % more charge than the 10 kOhm line, and a 100 kOhm line takes 20 to 21 % from them.
 
 ### Run time of the cidac bench on the column's path
-On ideal controls the cidac bench took 21.8 min of CPU at tt and 28.8 min at ff, and the run at ss was stopped by the bench's 40 min time-out on a busy machine, with 13.7 min of CPU counted, which does not include the ngspice process that was stopped (runs of 2026-12-21 at commit eb79f74). On the column's path it takes 104.8 min at tt, 106.2 min at ss and 99.1 min at ff (1 h 40 min to 1 h 47 min of wall time on a machine shared with other runs). The bias run is unchanged (about 7 min, and 13 min where the second bias run refines the lines). The main run fires 57 times after the lift (67 at tt with the line-impedance sweep) through the whole column at reltol 1e-5 and the column run's chgtol 1e-16, and every firing opens the window, switches about 300 reset gates and shifts a dozen control lines, which takes about 1,000 timepoints of about 780 PSP devices. The short deck of the window-delay comparison adds about 15 min at ss and ff. The cidac decks now take the column run's 100 ns step limit, while the bias run, which the column bench shares, still runs `tran 2n` from the shared control head. The run time stands in signoff/pending.
+On ideal controls the cidac bench took 21.8 min of CPU at tt and 28.8 min at ff, and the run at ss was stopped by the bench's 40 min time-out on a busy machine, with 13.7 min of CPU counted, which does not include the ngspice process that was stopped (runs of 2026-12-21 at commit eb79f74). On the column's path it takes 104.8 min at tt, 106.2 min at ss and 99.1 min at ff (1 h 40 min to 1 h 47 min of wall time on a machine shared with other runs). The bias run is unchanged (about 7 min, and 13 min where the second bias run refines the lines). The main run fires 57 times after the lift (67 at tt with the line-impedance sweep) through the whole column at reltol 1e-5 and the column run's chgtol 1e-16, and every firing opens the window, switches about 300 reset gates and shifts a dozen control lines, which takes about 1,000 timepoints of about 780 PSP devices. The short deck of the window-delay comparison adds about 15 min at ss and ff. The cidac decks now take the column run's 100 ns step limit, while the bias run, which the column bench shares, still runs `tran 2n` from the shared control head. The run time stands in signoff/pending. With the default chgtol, the static trim view and no output cells, the bench took 29.7, 28.8 and 28.0 min of CPU at tt, ss and ff in the clean-clone run of .ci/run at commit 8c10661.
 
 ## Inject window
 
@@ -144,7 +161,7 @@ The 14 trim bits hold still from power-up to the end of the transistor run, but 
 The first static view (the shifter's rail or 0 from an ideal source behind 4 kOhm) read the pedestal step at trim code 127 0.34 % and the coarse step at code 127 0.13 % larger than the shifters on transistors in the model deck at tt, 27 C and reltol 1e-5. At reltol 1e-6 the same decks differed by 0.333 % and 0.134 %, so the difference came from the view and not from the solver. Each trim gate is a MOS capacitor on its cs node, and while a cell fires, its cs swing pulls the gate through the driver's output impedance, which the view's fixed 4 kOhm did not have (the shifter's output inverter reads 8.6 kOhm high and 5.2 kOhm low at DC, tt, 27 C). The view now sets each shifter's latch node q_b from the bit through the smooth ideal source and drives the trim bank through the shifter's own output inverter, the level_shifter cell's XMOP1 and XMON1 at the cell's sizes (a test compares them). In the model deck at reltol 1e-5 every step of the run read within 0.015 % of the shifters on transistors (pedestal at code 127 +0.015 %, coarse at 127 +0.012 %, units within 0.006 %; runs of 2026-12-21 at the lines of the 6bc37f6 run), with 28 devices in the view against the block's 140. The same comparison at ss, 1.65 V, -20 C and ff, 1.95 V, 70 C, on the model run's decks of the clean-clone run of .ci/run at commit 2d9ddfb with each corner's lines, both at reltol 1e-5, read every step within 0.013 % (ss) and 0.019 % (ff) of the shifters on transistors, and took 301 and 289 s of CPU against 367 and 349 s (runs of 2026-12-21 on a shared machine). The view was not compared at tt, -20 and 70 C, ss, 70 C or ff, -20 C.
 
 ### Output cells took a seventh of the transistor run
-The sequencer's 18 remaining output cells (sg13g2_buf_1, 72 devices) were solved at every Newton iteration, although they stand only for whatever cells the flow will put there. The sequencer's outputs now reach the column's shifter inputs as the bridge's own edges, 0.2 ns, about a standard cell's output edge into a shifter, through 1 Ohm, and the block and cidac runs take their logic inputs with the same 0.2 ns edges. At tt, 27 C, at the lines and trims of the 6bc37f6 run, over three conversions (probe runs of 2026-12-21 with the first static trim view, five or six simulations on the machine): 1297 s of CPU with the output cells, 1107 s with the bridge's 0.2 ns edges and 1126 s with 1 ns edges; the codes were 13, 492 and 971 in all three, and the second conversion's energy 75.25, 75.15 and 75.03 pJ.
+The sequencer's 18 remaining output cells (sg13g2_buf_1, 72 devices) were solved at every Newton iteration, although they stand only for whatever cells the flow will put there. The sequencer's outputs now reach the column's shifter inputs as the bridge's own edges, 0.2 ns, about a standard cell's output edge into a shifter, through 1 Ohm, and the block and cidac runs take their logic inputs with the same 0.2 ns edges. At tt, 27 C, at the lines and trims of the 6bc37f6 run, over three conversions (probe runs of 2026-12-21 with the first static trim view, five or six simulations on the machine): 1297 s of CPU with the output cells, 1107 s with the bridge's 0.2 ns edges and 1126 s with 1 ns edges; the codes were 13, 492 and 971 in all three, and the second conversion's energy 75.25, 75.15 and 75.03 pJ. Over the whole transistor run, at the same lines and trims and with the present trim view, the column bench of commit 8c10661 took 224,118 Newton iterations at tt, 27 C and 218,172 at ss, -20 C, against 241,311 and 226,616 with the output cells and the first view, with the same four codes at both points (`signoff sim` with the lines and trims put in after the calibration, 2026-12-21).
 
 ### The latch events at the default chgtol
 The run at ss, -20 C that had stopped at the default chgtol 10 ns after the rising edge of cycle 28 met a latch and shifter event after the step had grown again following the clock ramp. The transistor run now places a breakpoint every 2 ns for 30 ns after each rising and each falling clock edge of cycles 0 to 28, and takes the default chgtol. On the same cut deck at tt, 27 C the default chgtol alone took 60,401 iterations (code 971), and with these breakpoints 65,354 (971), against 91,769 (972) at chgtol 1e-15. Each breakpoint restarts the step near 10 ps, so a 30 ns stretch holds about 45 points more than without them. A 5 ns spacing took 4 % fewer iterations in the whole transistor run at ss, -20 C with the same four codes (217,054 against 226,616), but it was run there alone, and the 2 ns spacing, which passed at all seven points, stays. trtol 20 in place of 7 took 20 % fewer iterations but moved the full-scale code by 4 with the static view and the default chgtol (968 against 972), so the run keeps trtol 7.
