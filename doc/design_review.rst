@@ -136,7 +136,7 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
      - Every corner converged only with chgtol 1e-16, about 1,030 timepoints an injecting cycle against about 650 at 1e-15. At the default chgtol the run stopped at the first close of the xu lift, also with 10 and 20 ns step limits, and a column job took 76 to 95 min of CI.
      - major
      - The close comes after a quiet stretch, so the step that crosses it is 10 to 25 ns long, and a failed Newton step is never recovered because the kit's compiled models restart from the failed iterate. Smaller lifts, two detector designs, slow cascode gate pull-offs and larger decoupling were tried in the circuit and still stopped at the default chgtol (design notes). The block runs and the column run now place a breakpoint every 5 ns around each window close, from the close that the bias run times at the corner, and solve at the default chgtol; the transistor run also places one every 2 ns for 30 ns after each clock edge of cycles 0 to 28, where the latch and its shifters switch. The 14 trim shifters, whose bits change in no run of the column subcircuit except while every node is reset, are a block of their own with a static view, which drives each trim bank through the shifter's own output inverter from an ideal latch node and takes about a quarter of the devices off every Newton iteration (every step of the model deck within 0.019 % of the shifters on transistors at tt, ss and ff). The sequencer's outputs reach the shifters as the bridges' 0.2 ns edges, without the 18 output cells that stood for the flow's. Inverter output cells and single-output shifters were tried and dropped, because they broke the runs at ff (design notes). The column job still takes more than the 25 min of CPU that the budget allows, because each firing cycle holds about 400 points of the column's own sequential events; it stands in ``signoff/pending``.
-     - Column-subcircuit run of 40 firings at tt, ss, -20 C and ff, 70 C with the breakpoints (every earlier variant stopped). Transistor runs at the seven points outside signoff at fixed lines and trims (2026-12-21): at tt, 27 C and ss, -20 C 241,311 and 226,616 Newton iterations against 343,875 and 337,277, codes within one (README, run time). ``column`` bench at every corner in the clean-clone run of .ci/run at commit 8c10661 (2026-12-21): every run converged, with 205,943 to 275,268 Newton iterations, a transistor run of 23.8 to 31.7 min and a column job of 28.6 to 38.2 min of CPU (against 220,299 to 293,812 iterations and 36.5 to 50.2 min of wall time a job at commit e04289f), still over the 25 min budget (``signoff/pending``).
+     - Column-subcircuit run of 40 firings at tt, ss, -20 C and ff, 70 C with the breakpoints (every earlier variant stopped). Transistor runs at the seven points outside signoff at fixed lines and trims (2026-12-21): at tt, 27 C and ss, -20 C 241,311 and 226,616 Newton iterations against 343,875 and 337,277, codes within one (README, run time). ``column`` bench at every corner in the clean-clone runs of .ci/run at commits 8c10661 and 5ace2f3 (2026-12-21, the same code): every run converged, with 205,943 to 275,268 Newton iterations, and in the run at commit 5ace2f3, with nothing else on the machine, a transistor run of 24.1 to 29.9 min and a column job of 28.0 to 35.5 min of CPU (against 220,299 to 293,812 iterations and 36.5 to 50.2 min of wall time a job at commit e04289f), still over the 25 min budget; .ci/run took 60.5 min (``signoff/pending``).
    * - D3
      - The block runs and the cidac bench ran ``tran 2n`` with no step limit, which caps the step at 2 ns.
      - minor

@@ -113,7 +113,7 @@ The cidac bench fires every cell through the column's own shifters, window and i
 | fine_weight_error_units (at most 0.1) | 0.790 | 0.690 | 0.813 |
 | window_delay_shift_pct (at most 0.1) | not run | 0.339 (12.4 ns later) | 0.346 (10.9 ns later) |
 | lsb_uv, coarse_lsb, window_ns | 505.0, 111.8, 187.8 | 502.0, 107.7, 181.1 | 503.0, 116.8, 197.9 |
-| CPU of the job (min) | 29.7 | 28.8 | 28.0 |
+| CPU of the job (min), run at commit 5ace2f3 | 28.0 | 26.6 | 25.3 |
 
 The pedestal, both coarse-trim rows and cidac_pu_pd are met at every corner. The coarse spread, the xd floor at ss, the fine weights and the window delay are not met and stand in `signoff/pending`. The 64 cells read 0.6 to 0.8 unit short, partly because the bench's in_dac steps carry the preamplifier's input nonlinearity near balance (design notes). The window-delay figure compares the main deck's front with a copy of the column whose start passes through an RC delay; runs outside signoff with two copies that differ only in the start node, the delayed edge restored by two inverters and reltol 1e-6 moved every cell's charge, read at its cs node, by at most 0.05 % at ss and 0.09 % at ff for a start 7.9 and 8.7 ns later, while the bench's own comparison also shortens the window by 0.9 to 2.0 ns (design notes, Window started before the pull-down resets had opened). The bench was not changed to that comparison, which would cost about 9 min more of CPU at ss and ff.
 
@@ -142,17 +142,17 @@ The table compares transistor runs outside signoff at fixed lines and trims. The
 
 Against the settings of commit ec7aa1c, the same circuit at the default chgtol with the close breakpoints moved no code by more than one at tt, 27 C and by two (one code) at ss, -20 C, at the 404693b lines. At the 6bc37f6 lines this release moves no code by more than one against commit f83bbc5 and takes 1.5 times fewer Newton iterations (2.1 times fewer than commit ec7aa1c took at the 404693b lines). Taking out the output cells, with the present trim view, cut the Newton iterations by 7 % at tt, 27 C and 4 % at ss, -20 C, and the CPU of a three-conversion probe at tt by 15 % (design notes). A run at reltol 1e-3 took 2.2 times fewer timepoints but moved the full-scale code at tt, 27 C by 9, trtol 20 took 20 % fewer iterations but moved it by 4, and trapezoidal integration took 18 % fewer iterations on one conversion but moved its code by 2, so the runs keep the sign-off's reltol 1e-4, trtol 7 and gear. Inverter output cells and single-output shifters stopped the runs at ff (design notes). The remaining points are the column's own sequential events: with the output cells, the rising edge of a firing cycle held about 190 points in its first 30 ns, in a chain of about twelve transitions from the output cells through the shifters, the latch's reset, rst_cs, the window start and the window to the fire gates (design notes), and the output cells were one link of that chain.
 
-In the clean-clone run of `.ci/run` at commit 8c10661 on 2026-12-21, on a machine with eight cores, `.ci/run` took 78.3 min of wall time, and `signoff run` 77.6 min of wall time and 399 min of user CPU (505 min at commit e04289f). For most of its first 50 min two to six probe simulations of the window-delay study and the rows above ran beside it, so its wall time is longer than on a quiet machine; the CPU times below are each ngspice process's own:
+In the clean-clone run of `.ci/run` at commit 5ace2f3 on 2026-12-21 (the code of commit 8c10661 with these documents), on a machine with eight cores and nothing else running, `.ci/run` took 60.5 min of wall time, and `signoff run` 59.8 min of wall time and 372 min of user CPU (505 min at commit e04289f); it ended SIGNOFF OPEN, with every figure of the column and cidac benches as in the run at commit 8c10661. The run at commit 8c10661 took 78.3 min, with two to six probe simulations beside it for most of its first 50 min. The CPU times below are each ngspice process's own, from the run at commit 5ace2f3:
 
 | column job | tt, 27 C | tt, -20 C | tt, 70 C | ss, -20 C | ss, 70 C | ff, -20 C | ff, 70 C |
 |---|---|---|---|---|---|---|---|
-| block runs, CPU (min) | 5.1 | 6.6 | 6.4 | 7.0 | 4.8 | 5.2 | 6.5 |
-| transistor run, CPU (min) | 25.8 | 25.5 | 26.3 | 25.2 | 23.8 | 29.1 | 31.7 |
-| job, CPU (min) | 30.9 | 32.2 | 32.8 | 32.2 | 28.6 | 34.3 | 38.2 |
+| block runs, CPU (min) | 4.1 | 5.4 | 5.4 | 5.6 | 3.9 | 4.1 | 5.5 |
+| transistor run, CPU (min) | 25.1 | 25.3 | 26.2 | 24.6 | 24.1 | 28.3 | 29.9 |
+| job, CPU (min) | 29.2 | 30.7 | 31.6 | 30.3 | 28.0 | 32.4 | 35.5 |
 | Newton iterations | 222,934 | 223,933 | 233,143 | 217,834 | 205,943 | 252,738 | 275,268 |
 | accepted, rejected timepoints | 51,468, 10,331 | 52,033, 10,278 | 50,998, 10,794 | 51,827, 11,113 | 49,651, 9,848 | 53,627, 11,612 | 52,769, 10,590 |
 
-The cidac bench took 29.7 min of CPU at tt, 28.8 min at ss and 28.0 min at ff (40.9, 37.5 and 37.1 min of wall time with eight simulations on eight cores at commit e04289f). Every column job still takes more than the 25 min of CPU budgeted, and `.ci/run` more than the 60 min aimed at: ten jobs of 28 to 38 min fill the eight cores twice, and the cidac jobs at ss and ff start only when column jobs end. Both stand in `signoff/pending` (column-run-time, cidac-run-time). Listing the cidac bench first, so that its three jobs start beside five column jobs, might shorten the run, since two column jobs would then wait instead; it has not been tried.
+The cidac bench took 28.0 min of CPU at tt, 26.6 min at ss and 25.3 min at ff (40.9, 37.5 and 37.1 min of wall time with eight simulations on eight cores at commit e04289f). Every column job still takes more than the 25 min of CPU budgeted, and `.ci/run` just over the 60 min aimed at: ten jobs of 25 to 36 min fill the eight cores twice, and the cidac jobs at ss and ff start only when column jobs end. On a machine with two cores the same 372 min of CPU would take about three hours, past CI's stop. Both stand in `signoff/pending` (column-run-time, cidac-run-time). Listing the cidac bench first, so that its three jobs start beside five column jobs, might shorten the run, since two column jobs would then wait instead; it has not been tried.
 
 ## Getting started
 

@@ -115,7 +115,7 @@ The ci-cell switches sit in the cascode's gate, not under the cascode as in the 
 The units are each section's own unit steps, taken with in_dac at the auto-zero level, which read about 5 % low (see "Fine weights on the column's path"), so only the ratios between the rows carry over. A 1 kOhm line gives the 64 cells 0.6 to 0.8 % more charge than the 10 kOhm line, and a 100 kOhm line takes 20 to 21 % from them.
 
 ### Run time of the cidac bench on the column's path
-On ideal controls the cidac bench took 21.8 min of CPU at tt and 28.8 min at ff, and the run at ss was stopped by the bench's 40 min time-out on a busy machine, with 13.7 min of CPU counted, which does not include the ngspice process that was stopped (runs of 2026-12-21 at commit eb79f74). On the column's path it takes 104.8 min at tt, 106.2 min at ss and 99.1 min at ff (1 h 40 min to 1 h 47 min of wall time on a machine shared with other runs). The bias run is unchanged (about 7 min, and 13 min where the second bias run refines the lines). The main run fires 57 times after the lift (67 at tt with the line-impedance sweep) through the whole column at reltol 1e-5 and the column run's chgtol 1e-16, and every firing opens the window, switches about 300 reset gates and shifts a dozen control lines, which takes about 1,000 timepoints of about 780 PSP devices. The short deck of the window-delay comparison adds about 15 min at ss and ff. The cidac decks now take the column run's 100 ns step limit, while the bias run, which the column bench shares, still runs `tran 2n` from the shared control head. The run time stands in signoff/pending. With the default chgtol, the static trim view and no output cells, the bench took 29.7, 28.8 and 28.0 min of CPU at tt, ss and ff in the clean-clone run of .ci/run at commit 8c10661.
+On ideal controls the cidac bench took 21.8 min of CPU at tt and 28.8 min at ff, and the run at ss was stopped by the bench's 40 min time-out on a busy machine, with 13.7 min of CPU counted, which does not include the ngspice process that was stopped (runs of 2026-12-21 at commit eb79f74). On the column's path it takes 104.8 min at tt, 106.2 min at ss and 99.1 min at ff (1 h 40 min to 1 h 47 min of wall time on a machine shared with other runs). The bias run is unchanged (about 7 min, and 13 min where the second bias run refines the lines). The main run fires 57 times after the lift (67 at tt with the line-impedance sweep) through the whole column at reltol 1e-5 and the column run's chgtol 1e-16, and every firing opens the window, switches about 300 reset gates and shifts a dozen control lines, which takes about 1,000 timepoints of about 780 PSP devices. The short deck of the window-delay comparison adds about 15 min at ss and ff. The cidac decks now take the column run's 100 ns step limit, while the bias run, which the column bench shares, still runs `tran 2n` from the shared control head. The run time stands in signoff/pending. With the default chgtol, the static trim view and no output cells, the bench took 28.0, 26.6 and 25.3 min of CPU at tt, ss and ff in the clean-clone run of .ci/run at commit 5ace2f3.
 
 ## Inject window
 
