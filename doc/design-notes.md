@@ -168,6 +168,9 @@ The run at ss, -20 C that had stopped at the default chgtol 10 ns after the risi
 
 A saved run of the same deck shows where the points go. The rising edge of a coarse firing holds 192 points in its first 30 ns: the bridge ramp, the output cells, the inject and clk_cmp shifters, rst_cs_b, the rst_cs shifter's latch, clk_cmp falling and the latch's reset, rst_cs, the window start, the window and the fire gate switch one after the other from 5 to 16 ns, and each takes 10 to 15 points. The falling edge holds 168 in 40 ns (the strobe, the latch, rst_cs closing, the window start and the window's detector resetting), and the close about 80. These are the column's own sequential events, not solver settings.
 
+### Where a Newton iteration goes
+The column bench's transistor deck of the clean-clone run at commit 5ace2f3 at tt, 27 C, cut to its first conversion (78.5 us) and run alone on the machine with `rusage all` (2026-12-21), took 382 s of CPU for 60,279 Newton iterations (14,203 accepted and 2,700 rejected timepoints): 318.6 s loading the matrix (83 %), 27.9 s factorizing it (7 %), 8.5 s solving and 8.5 s in the truncation-error estimate. A Newton iteration costs about 6.3 ms, 5.3 ms of it in evaluating the devices. The kit's MIM capacitor is a linear resistor and capacitor, so nearly all of the load is the column's 565 PSP transistors (and four in the bench), about 9 us each. The matrix is not the lever: fewer transistors evaluated at each iteration, or fewer iterations, are.
+
 ### The operating point at tt, 70 C ran out of iterations
 In the clean-clone run of .ci/run at commit 2ec7d2a the transistor run at tt, 70 C stopped at its operating point (dynamic gmin, true gmin and source stepping all failed), where probe runs at lines 0.05 mV away had converged. Its deck, run to the operating point alone at seven values of vb_pd from 0.9900 to 0.9914 V, failed at three of them with the default 100 Newton iterations and converged at all seven with 400 (option itl1), a limit on the solve and not a tolerance. The transistor run and the block runs now allow 400, and that run was stopped so that the whole of .ci/run could be run again on the repair. The same deck with the trim shifters on transistors converged at all seven lines with 100 iterations (run of 2026-12-21 after the clean-clone run at commit e04289f), so the fragility was first put down to the static view of the trim shifters. A later run of those decks at seven other lines from 0.9894 to 0.9922 V converged at all seven with 100 iterations and the first view, and with the present view (the shifter's own output inverter, above) at six of them, failing at 0.9894 V, where 400 converged. So no run has tied the fragility to the view or to the circuit, and the 400 stays a limit on the solve whose cause is not known (signoff/pending, operating-point-iterations).
 
