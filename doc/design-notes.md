@@ -103,6 +103,19 @@ The unit step on in_dac depends on where in_dac sits. In the bench's front, righ
 
 One attempt was made on the decoupling, in a short deck at tt that fires the units, the 32 cells and the 64 cells once each after the lift. With the column's 0.6 pF a line the 64 cells read 2.0105 (pull-down) and 2.0096 (pull-up) times the 32 cells, and with 3.0 pF a line (45 um square) 1.9998 and 2.0021, so the stiffer line moved the 64 cell by about 0.5 % against the 32 cell. That deck's unit steps are the front's low ones, and its weights in units (67.0 and 66.3 for the pull-down 64) do not carry over to the row. The larger decoupling was not run through the bench, and the column keeps 0.6 pF. The row stands in signoff/pending.
 
+A second attempt tested the preamplifier as the cause. The bench's main deck of the clean-clone run at commit 5ace2f3 at each corner, cut at 33.5 us after the last fine weight, ran once as it is and once with vcm, and with it in_sig through the closed sampling switch, stepped 300 mV down at 4.7 us, after auto-zero has opened. in_sig then sits about 300 mV below in_dac through every fine firing, so the input pair is far from balance; its internal nodes were not saved. Runs of 2026-12-21 outside signoff, reltol 1e-5 as in the bench, about 700 s of CPU each:
+
+| corner | worst weight error (units) | pull-down 64, pull-up 64 (units) | pull-down 32, pull-up 32 (units) |
+|---|---|---|---|
+| tt, as in the bench | 0.790 | 63.29, 63.21 | 31.79, 31.77 |
+| tt, in_sig 300 mV below | 0.748 | 63.31, 63.25 | 31.80, 31.78 |
+| ss, as in the bench | 0.690 | 63.31, 63.32 | 31.79, 31.79 |
+| ss, in_sig 300 mV below | 0.739 | 63.26, 63.38 | 31.76, 31.81 |
+| ff, as in the bench | 0.813 | 63.19, 63.37 | 31.75, 31.88 |
+| ff, in_sig 300 mV below | 0.982 | 63.47, 63.02 | 31.88, 31.69 |
+
+With the preamplifier held off balance the 64 cells still read 0.5 to 1.0 unit short, and the 32 cells 0.1 to 0.3 unit short, so the shortfall is in the charges and not in the bench's reading of them. The preamplifier's state moved the pull-down against the pull-up unit by 0.5 % at ff and by under 0.1 % at tt and ss. The shortfall grows with the weight (about 0.6 % of the 32 cells and 1.1 % of the 64 cells), which fits the kick of each cell's gate charge on its bias line (Bias-line condition, below) better than a reading error. The row stands in signoff/pending (second attempt).
+
 ### Bias-line condition
 The ci-cell switches sit in the cascode's gate, not under the cascode as in the specification's block list, for the reason given in "Cascode on the node, switches under it". Every firing therefore charges the cascode gates of its cells from vb_pd or vb_pu, about 6.3 fF a unit, and the fine weights hold only for a stated line. The figures of the cidac and column benches hold for a source impedance of 10 kOhm a column on each line with 0.6 pF of local decoupling a column (xdecap_pd and xdecap_pu). At tt the cidac bench fires the units and the 64 cells after a reset of every node at three source impedances, with the same decoupling (clean-clone run of .ci/run at commit 8c10661, 2026-12-21):
 
