@@ -145,7 +145,7 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
    * - D4
      - No row read the fine weights that the cidac bench prints, so a unit cell at twice its size, or a 32 cell at 1.0115 units a unit (0.37 LSB at the 32 transition), moved no row.
      - major
-     - Row ``cidac_fine_weights`` holds every fine weight of each polarity within 0.1 unit of its multiple at every corner. Not met: the 64 cells read 0.6 to 0.8 unit short. With the preamplifier held far from balance they still read 0.5 to 1.0 unit short, so the shortfall is in the charges and not in the bench's reading (design notes). Three times the local decoupling was tried in a short deck only. The model's charge per weight and polarity, its mismatch draws and the coarse step's fall with xc are not built.
+     - Row ``cidac_fine_weights`` holds every fine weight of each polarity within 0.1 unit of its multiple at every corner. Not met: the 64 cells read 0.6 to 0.8 unit short. With the preamplifier held far from balance they still read 0.5 to 1.0 unit short, so the shortfall is in the charges and not in the bench's reading, and with stiff bias lines 0.2 to 0.4 unit short, so the line's kick takes about two thirds of it (design notes). Three times the local decoupling was tried in a short deck only. The model's charge per weight and polarity, its mismatch draws and the coarse step's fall with xc are not built.
      - ``cidac`` bench at tt, ss and ff: 0.79, 0.69 and 0.81 unit (clean-clone run of .ci/run at commit 8c10661, 2026-12-21). Listed in ``signoff/pending``.
    * - D5
      - The ci-cell's switch sits in the cascode's gate, a departure from the specification's block list, and each firing draws about 6.3 fF a unit of gate charge from its bias line, so the weights hold only at a line condition that no document stated.

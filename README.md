@@ -115,7 +115,7 @@ The cidac bench fires every cell through the column's own shifters, window and i
 | lsb_uv, coarse_lsb, window_ns | 505.0, 111.8, 187.8 | 502.0, 107.7, 181.1 | 503.0, 116.8, 197.9 |
 | CPU of the job (min), run at commit 5ace2f3 | 28.0 | 26.6 | 25.3 |
 
-The pedestal, both coarse-trim rows and cidac_pu_pd are met at every corner. The coarse spread, the xd floor at ss, the fine weights and the window delay are not met and stand in `signoff/pending`. The 64 cells read 0.6 to 0.8 unit short. With in_sig held 300 mV below in_dac, so that the preamplifier stays far from balance, they still read 0.5 to 1.0 unit short (runs outside signoff), so the shortfall is in the charges and not in the bench's reading of them (design notes). The window-delay figure compares the main deck's front with a copy of the column whose start passes through an RC delay; runs outside signoff with two copies that differ only in the start node, the delayed edge restored by two inverters and reltol 1e-6 moved every cell's charge, read at its cs node, by at most 0.05 % at ss and 0.09 % at ff for a start 7.9 and 8.7 ns later, while the bench's own comparison also shortens the window by 0.9 to 2.0 ns (design notes, Window started before the pull-down resets had opened). The bench was not changed to that comparison, which would cost about 9 min more of CPU at ss and ff.
+The pedestal, both coarse-trim rows and cidac_pu_pd are met at every corner. The coarse spread, the xd floor at ss, the fine weights and the window delay are not met and stand in `signoff/pending`. The 64 cells read 0.6 to 0.8 unit short. With in_sig held 300 mV below in_dac, so that the preamplifier stays far from balance, they still read 0.5 to 1.0 unit short (runs outside signoff), so the shortfall is in the charges and not in the bench's reading of them. With stiff bias lines they read 0.2 to 0.4 unit short, so the kick of each firing on the 10 kOhm line takes about two thirds of it (design notes). The window-delay figure compares the main deck's front with a copy of the column whose start passes through an RC delay; runs outside signoff with two copies that differ only in the start node, the delayed edge restored by two inverters and reltol 1e-6 moved every cell's charge, read at its cs node, by at most 0.05 % at ss and 0.09 % at ff for a start 7.9 and 8.7 ns later, while the bench's own comparison also shortens the window by 0.9 to 2.0 ns (design notes, Window started before the pull-down resets had opened). The bench was not changed to that comparison, which would cost about 9 min more of CPU at ss and ff.
 
 The column bench records the sequencer's d_cosim inputs and outputs (events.vcd in the run folder) and replays the RTL in Icarus from the recorded inputs with the run's trims. It fails if any output differs in value, or an edge by more than 1 ns, and prints time_reversals, replay_mismatches and replay_largest_shift_ns (design review, D6). In the clean-clone run at commit 8c10661 the shim printed no time-reversal message (two at ff, -20 C in the run at commit e04289f); every replay agreed, with a largest shift of 2 ps at every point.
 

@@ -116,6 +116,16 @@ A second attempt tested the preamplifier as the cause. The bench's main deck of 
 
 With the preamplifier held off balance the 64 cells still read 0.5 to 1.0 unit short, and the 32 cells 0.1 to 0.3 unit short, so the shortfall is in the charges and not in the bench's reading of them. The preamplifier's state moved the pull-down against the pull-up unit by 0.5 % at ff and by under 0.1 % at tt and ss. The shortfall grows with the weight (about 0.6 % of the 32 cells and 1.1 % of the 64 cells), which fits the kick of each cell's gate charge on its bias line (Bias-line condition, below) better than a reading error. The row stands in signoff/pending (second attempt).
 
+A third attempt tested the bias lines. The same cut decks ran with each line made stiff: at tt and ff, 1 mOhm in place of the 10 kOhm source resistance. At ss the operating point failed with 1 mOhm and with 10 Ohm, so there the lines kept 10 kOhm with 1 nF beside the column's 0.6 pF. A firing's gate charge then moves a line by microvolts. Runs of 2026-12-21 outside signoff, about 650 to 710 s of CPU each:
+
+| corner | worst weight error (units) | pull-down 64, pull-up 64 (units) | pull-down 32, pull-up 32 (units) |
+|---|---|---|---|
+| tt, stiff lines | 0.242 | 63.84, 63.76 | 31.95, 31.90 |
+| ss, stiff lines | 0.259 | 63.74, 63.83 | 31.92, 31.94 |
+| ff, stiff lines | 0.378 | 63.62, 63.83 | 31.86, 31.94 |
+
+The kick on a line of 10 kOhm with 0.6 pF therefore takes about 0.4 to 0.55 unit from each 64 cell, some two thirds of the shortfall. A stiffer line or less gate charge a unit would be the cure in the circuit. The 0.2 to 0.4 unit that remains with stiff lines is another effect, which was not traced; the swing of xd or xu during the cell's own firing is a candidate. The row stands in signoff/pending (third attempt).
+
 ### Bias-line condition
 The ci-cell switches sit in the cascode's gate, not under the cascode as in the specification's block list, for the reason given in "Cascode on the node, switches under it". Every firing therefore charges the cascode gates of its cells from vb_pd or vb_pu, about 6.3 fF a unit, and the fine weights hold only for a stated line. The figures of the cidac and column benches hold for a source impedance of 10 kOhm a column on each line with 0.6 pF of local decoupling a column (xdecap_pd and xdecap_pu). At tt the cidac bench fires the units and the 64 cells after a reset of every node at three source impedances, with the same decoupling (clean-clone run of .ci/run at commit 8c10661, 2026-12-21):
 
