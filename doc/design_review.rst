@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
    * - D1
      - The window started from rst_cs_b, the fast output of the rst_cs shifter, while the pull-down reset gates hang on rst_cs, its slow output (1.8 ns against 7.3 ns after the input edge at ss, 1.65 V, -20 C). A pull-down unit that fires while its reset is still on delivers 1.7 % more charge at 4.5 ns and 31 % more at 3.0 ns, and the cidac bench's ideal simultaneous controls could not show it.
      - major
-     - The window starts from a NOR of rst_cs and the inverse of rst_cs_b, so it opens after both reset edges. The cidac bench fires the cells through the column subcircuit, its shifters, window and inject gates, from the sequencer's output cells.
+     - The window starts from a NOR of rst_cs and the inverse of rst_cs_b, so it opens after both reset edges. The cidac bench fires the cells through the column subcircuit, its shifters, window and inject gates, from scripted logic levels with the bridges' 0.2 ns edges.
      - ``cidac`` bench, row ``cidac_window_delay`` (0.1 %) at ss and ff, with a copy of the column whose window starts a further 12.4 ns (ss) and 10.9 ns (ff) later. Not met: 0.34 % at ss and 0.35 % at ff (clean-clone run of .ci/run at commit 8c10661, 2026-12-21; 0.41 and 0.33 % at commit e04289f). Runs outside signoff on two copies that differ only in the start node (2026-12-21, design notes): with the delayed edge restored and at reltol 1e-6, every cell's charge read at its cs node moved by at most 0.05 % at ss and 0.09 % at ff for a start 7.9 and 8.7 ns later, while the bench's own delay also shortens the window by 0.9 ns (ss) and 2.0 ns (ff) and its reference is another deck. The bench has not been changed to the matched comparison. Listed in ``signoff/pending`` (third attempt).
    * - D2
      - Every corner converged only with chgtol 1e-16, about 1,030 timepoints an injecting cycle against about 650 at 1e-15. At the default chgtol the run stopped at the first close of the xu lift, also with 10 and 20 ns step limits, and a column job took 76 to 95 min of CI.

@@ -58,7 +58,7 @@ The droop bench fired the coarse cell repeatedly without resetting its cs, so it
 With the reference-timed window (about 180 ns at tt) in place of a 265 ns pulse, the coarse step spread over eight firings rose to 0.29 % at tt and 0.61 % at ff, and the fine pull-up 32 fell 3.6 % short of the pull-down 32 at tt with vb_pu at vdda - 1.2 V. In the cidac bench vb_pu at vdda - 1.22 V gives -0.16 % at tt. The same line in the column run at tt, 27 C moved the codes to 2.35 LSB from their line, against 1.25 LSB at vdda - 1.2 V, so the column keeps vdda - 1.2 V until the model's calibration sets both bias lines. The coarse spread waits for the same calibration and stays in signoff/pending.
 
 ### Window started before the pull-down resets had opened
-The rst_cs shifter has a fast output (rst_cs_b, which releases the pull-up resets) and a slow one (rst_cs, which waits for the weak latch PMOS and releases the 298 pull-down reset gates). At ss, 1.65 V, -20 C they cross 50 % 1.8 ns and 7.3 ns after the input edge. The window started from rst_cs_b, so a pull-down cell could fire while its reset was still on and take extra charge from xd into vssa (1.7 % for a unit whose fire_b falls 4.5 ns after the edge, 31 % at 3.0 ns). The cidac bench drove every control from ideal sources with simultaneous edges and could not show it. The window now starts from a NOR of rst_cs and the inverse of rst_cs_b, and the cidac bench fires the cells through the column subcircuit, from the sequencer's output cells through the column's shifters, window and inject gates, as the block runs of the column bench do.
+The rst_cs shifter has a fast output (rst_cs_b, which releases the pull-up resets) and a slow one (rst_cs, which waits for the weak latch PMOS and releases the 298 pull-down reset gates). At ss, 1.65 V, -20 C they cross 50 % 1.8 ns and 7.3 ns after the input edge. The window started from rst_cs_b, so a pull-down cell could fire while its reset was still on and take extra charge from xd into vssa (1.7 % for a unit whose fire_b falls 4.5 ns after the edge, 31 % at 3.0 ns). The cidac bench drove every control from ideal sources with simultaneous edges and could not show it. The window now starts from a NOR of rst_cs and the inverse of rst_cs_b, and the cidac bench fires the cells through the column subcircuit, from scripted logic levels with the bridges' 0.2 ns edges through the column's shifters, window and inject gates, as the block runs of the column bench do (until commit 8c10661 these edges passed through stand-ins for the sequencer's output cells).
 
 The bench checks the fix with a copy of the column in which the window's start passes through a further delay (an inverter, rhigh and a MIM, and a second inverter). Every charge fell when the window started later, the pull-ups most:
 
@@ -92,7 +92,7 @@ A third look (runs of 2026-12-21 outside signoff, on the bench's front cut to 8.
 | edge restored | ff, 1e-5 | 8.7 ns | 1.1 ns shorter | +0.11, -0.69, -0.10, -0.19 | -0.25, -0.17, -0.08, -0.09 |
 | edge restored | ff, 1e-6 | 8.7 ns | 1.1 ns shorter | -0.06, -0.22, -0.09, -0.16 | -0.09, -0.08, -0.06, -0.08 |
 
-Three things follow. A reference taken from the main deck, as the bench takes it, differs from the late copy in more than the start: with matched copies the bench's own delay moves the charges at ss by at most 0.09 % at 1e-6, against the 0.41 % the bench reads. At reltol 1e-5 a unit charge scatters by 0.1 to 0.25 % between two decks, whichever way it is read, and an in_dac unit step of 470 uV lies within about 0.3 % of the Newton tolerance even at 1e-6 (reltol times in_dac, about 1.4 to 1.7 uV), so only the cs swing at 1e-6 resolves the row's 0.1 % on a unit. And the bench's delay shortens the window, by 0.9 ns at ss and 2.0 ns at ff, which at ff alone takes about 0.1 % from every charge. With the edge restored and at 1e-6, every cell's cs swing moved by at most 0.05 % at ss and 0.09 % at ff for a start 7.9 and 8.7 ns later (short of the 10 ns that the row asks for, because the restoring inverters sharpen the delayed edge), while the window at ff was still 1.1 ns shorter, so none of these runs shows a dependence of the charge on the time from the reset edges beyond the row's 0.1 %. The in_dac steps of the pull-up cells still moved by 0.22 % (unit, both corners) and 0.16 % (32 cell, ff), against 0.08 % on their cs nodes, and that difference was not traced.
+Three things follow. A reference taken from the main deck, as the bench takes it, differs from the late copy in more than the start: with matched copies the bench's own delay moves the charges at ss by at most 0.09 % at 1e-6, against the 0.34 % the bench reads at ss in the clean-clone run at commit 8c10661. At reltol 1e-5 a unit charge scatters by 0.1 to 0.25 % between two decks, whichever way it is read, and an in_dac unit step of 470 uV lies within about 0.3 % of the Newton tolerance even at 1e-6 (reltol times in_dac, about 1.4 to 1.7 uV), so only the cs swing at 1e-6 resolves the row's 0.1 % on a unit. And the bench's delay shortens the window, by 0.9 ns at ss and 2.0 ns at ff, which at ff alone takes about 0.1 % from every charge. With the edge restored and at 1e-6, every cell's cs swing moved by at most 0.05 % at ss and 0.09 % at ff for a start 7.9 and 8.7 ns later (short of the 10 ns that the row asks for, because the restoring inverters sharpen the delayed edge), while the window at ff was still 1.1 ns shorter, so none of these runs shows a dependence of the charge on the time from the reset edges beyond the row's 0.1 %. The in_dac steps of the pull-up cells still moved by 0.22 % (unit, both corners) and 0.16 % (32 cell, ff), against 0.08 % on their cs nodes, and that difference was not traced.
 
 The bench was not changed: the comparison that these runs support (matched copies with the edge restored, at reltol 1e-6, each charge read at its cell) costs two front decks of about 6 min of CPU each at ss and ff, about 9 min more a job than the present single late deck at 1e-5, and it reads the charge in a way that the bench's other rows do not. The row stays pending with the bench's figure (third attempt).
 
@@ -192,7 +192,7 @@ The run at ss, -20 C that had stopped at the default chgtol 10 ns after the risi
 A saved run of the same deck shows where the points go. The rising edge of a coarse firing holds 192 points in its first 30 ns: the bridge ramp, the output cells, the inject and clk_cmp shifters, rst_cs_b, the rst_cs shifter's latch, clk_cmp falling and the latch's reset, rst_cs, the window start, the window and the fire gate switch one after the other from 5 to 16 ns, and each takes 10 to 15 points. The falling edge holds 168 in 40 ns (the strobe, the latch, rst_cs closing, the window start and the window's detector resetting), and the close about 80. These are the column's own sequential events, not solver settings.
 
 ### Where a Newton iteration goes
-The column bench's transistor deck of the clean-clone run at commit 5ace2f3 at tt, 27 C, cut to its first conversion (78.5 us) and run alone on the machine with `rusage all` (2026-12-21), took 382 s of CPU for 60,279 Newton iterations (14,203 accepted and 2,700 rejected timepoints): 318.6 s loading the matrix (83 %), 27.9 s factorizing it (7 %), 8.5 s solving and 8.5 s in the truncation-error estimate. A Newton iteration costs about 6.3 ms, 5.3 ms of it in evaluating the devices. The kit's MIM capacitor is a linear resistor and capacitor, so nearly all of the load is the column's 565 PSP transistors (and four in the bench), about 9 us each. The matrix is not the lever: fewer transistors evaluated at each iteration, or fewer iterations, are.
+The column bench's transistor deck of the clean-clone run at commit 5ace2f3 at tt, 27 C, cut to its first conversion (78.5 us) and run alone on the machine with `rusage all` (2026-12-21), took 382 s of CPU for 60,279 Newton iterations (14,203 accepted and 2,700 rejected timepoints): 318.6 s loading the matrix (83 %), 27.9 s factorizing it (7 %), 8.5 s solving and 8.5 s in the truncation-error estimate. A Newton iteration costs about 6.3 ms, 5.3 ms of it in evaluating the devices. The kit's MIM capacitor is a 55 mOhm resistor and a capacitor model, not a compiled device, so most of the load is likely the column's 565 PSP transistors (and four in the bench), about 9 us each if they take all of it; no run split the load time by device. The matrix is not the lever: fewer transistors evaluated at each iteration, or fewer iterations, are.
 
 ### The operating point at tt, 70 C ran out of iterations
 In the clean-clone run of .ci/run at commit 2ec7d2a the transistor run at tt, 70 C stopped at its operating point (dynamic gmin, true gmin and source stepping all failed), where probe runs at lines 0.05 mV away had converged. Its deck, run to the operating point alone at seven values of vb_pd from 0.9900 to 0.9914 V, failed at three of them with the default 100 Newton iterations and converged at all seven with 400 (option itl1), a limit on the solve and not a tolerance. The transistor run and the block runs now allow 400, and that run was stopped so that the whole of .ci/run could be run again on the repair. The same deck with the trim shifters on transistors converged at all seven lines with 100 iterations (run of 2026-12-21 after the clean-clone run at commit e04289f), so the fragility was first put down to the static view of the trim shifters. A later run of those decks at seven other lines from 0.9894 to 0.9922 V converged at all seven with 100 iterations and the first view, and with the present view (the shifter's own output inverter, above) at six of them, failing at 0.9894 V, where 400 converged. So no run has tied the fragility to the view or to the circuit, and the 400 stays a limit on the solve whose cause is not known (signoff/pending, operating-point-iterations).
