@@ -1,6 +1,6 @@
 # acacolumnsar
 
-acacolumnsar is one column of a 10-bit column-parallel charge-injection SAR ADC with capacitor-array assistance (c-ciSAR) for a battery-powered, motion-triggered image sensor in IHP SG13G2. It converts the drop of a 4T pixel column line from its reset level to its signal level (0 to 500 mV, 488 uV a code) with analog correlated double sampling, in 40 cycles of a 1 MHz clock (25 kS/s). The DAC is a capacitor divider driven by charge-injection cells: one pull-down cell fired up to eight times for the coarse linear search, seven binary-weighted pull-down and pull-up cells for the fine search, and a pedestal cell, with MOS trim banks for the coarse step and the pedestal. Every analog device is sg13_hv on vdda (1.65 to 1.95 V), and the sequencer is SystemVerilog on the logic supply vddd (1.08 to 1.32 V).
+acacolumnsar is one column of a 10-bit column-parallel charge-injection SAR ADC with capacitor-array assistance (c-ciSAR) for a battery-powered, motion-triggered image sensor in IHP SG13G2. It converts the drop of a 4T pixel column line from its reset level to its signal level (0 to 500 mV; the bias lines set about 505 uV a code at the column line, so that a 500 mV drop lands near code 998 above the dark code of 8) with analog correlated double sampling, in 40 cycles of a 1 MHz clock (25 kS/s). The DAC is a capacitor divider driven by charge-injection cells: one pull-down cell fired up to eight times for the coarse linear search, seven binary-weighted pull-down and pull-up cells for the fine search, and a pedestal cell, with MOS trim banks for the coarse step and the pedestal. Every analog device is sg13_hv on vdda (1.65 to 1.95 V), and the sequencer is SystemVerilog on the logic supply vddd (1.08 to 1.32 V).
 
 ```
  col --||-- in_sig ------------------+                 +--||-- cmp_p --+
@@ -44,7 +44,7 @@ The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. T
 |---|---|---|---|---|
 | fit_typical | within 2 LSB | 0.75 LSB | tt, 27 C | met |
 | fit_corners | within 4 LSB | 0.64 to 1.87 LSB at the six points | every corner, -20 and 70 C | met |
-| droop | 488 uV | 233 uV (leakage into in_dac 8.5 pA, xc -1.0 pA, xd -7.4 pA, xu 8.1 pA) | ff, 70 C | met |
+| droop | 488 uV | 233 uV (leakage into in_dac 8.5 pA, xc -1.0 pA, xd -7.4 pA, xu 8.1 pA) | ff, 70 C | schematic only; the extracted figure waits for the drawn array |
 | noise (estimate) | 250 uV | 200 uV tt, 177 uV ss, 228 uV ff | every corner | met |
 | energy | 80 pJ | 75.0 pJ | tt, 1.8 V, 27 C | met |
 | powerdown | 10 nA | 1.00 nA | ff, 70 C | met |
