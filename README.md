@@ -48,9 +48,9 @@ The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. T
 | noise (estimate) | 250 uV | 200 uV tt, 177 uV ss, 228 uV ff | every corner | met |
 | energy | 80 pJ | 75.0 pJ | tt, 1.8 V, 27 C | met |
 | powerdown | 10 nA | 1.00 nA | ff, 70 C | met |
-| dnl, inl | 0.6 LSB, 2 LSB | the model has no linearity records yet | | pending |
+| dnl, inl | within 0.6 LSB, within 2 LSB | the model has no linearity records yet | | pending |
 | trim_search | 1 code | the trim search has not run on transistors yet | | stretch, not built |
-| step_ratio | 2 % | no agreement bench yet (the model calibrates the coarse step to 112 of its own fine steps) | | pending |
+| step_ratio | within 2 % | the column bench does not read the coarse step and fine LSB on in_dac yet (the model calibrates the coarse step to 112 of its own fine steps) | -20 and 70 C | pending |
 | az_phase_margin | 50 deg | 89.8 deg worst | every corner | met |
 | preamp_bias | 0 mV | 130 mV | ss, 1.65 V, -20 C | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | met |
