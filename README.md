@@ -50,7 +50,7 @@ The model's codes are those of the nominal drops 0, 163.1, 326.9 and 489.4 mV. T
 | powerdown | 10 nA | 1.00 nA | ff, 70 C | met |
 | dnl, inl | within 0.6 LSB, within 2 LSB | the model has no linearity records yet | | pending |
 | trim_search | 1 code | the trim search has not run on transistors yet | | stretch, not built |
-| step_ratio | within 2 % | the column bench does not read the coarse step and fine LSB on in_dac yet (the model calibrates the coarse step to 112 of its own fine steps) | -20 and 70 C | pending |
+| step_ratio | within 2 % | the column bench does not read the coarse step and fine LSB on in_dac yet (the model calibrates the coarse step to 112 of its own fine steps) | every corner, -20 and 70 C | pending |
 | az_phase_margin | 50 deg | 89.8 deg worst | every corner | met |
 | preamp_bias | 0 mV | 130 mV | ss, 1.65 V, -20 C | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus | met |
@@ -152,7 +152,7 @@ In the clean-clone run of `.ci/run` at commit 5ace2f3 on 2026-12-21 (the code of
 | Newton iterations | 222,934 | 223,933 | 233,143 | 217,834 | 205,943 | 252,738 | 275,268 |
 | accepted, rejected timepoints | 51,468, 10,331 | 52,033, 10,278 | 50,998, 10,794 | 51,827, 11,113 | 49,651, 9,848 | 53,627, 11,612 | 52,769, 10,590 |
 
-The cidac bench took 28.0 min of CPU at tt, 26.6 min at ss and 25.3 min at ff (40.9, 37.5 and 37.1 min of wall time with eight simulations on eight cores at commit e04289f). Every column job still takes more than the 25 min of CPU budgeted, and `.ci/run` just over the 60 min aimed at: ten jobs of 25 to 36 min fill the eight cores twice, and the cidac jobs at ss and ff start only when column jobs end. On a machine with two cores the same 372 min of CPU would take about three hours, past CI's stop. The clean-clone run at commit d2cf6d9 (the same code, with only documents and pending-row text changed) took 55.2 min of wall time and 338 min of user CPU on the same machine, with column jobs of 25.4 min (ss, 70 C) to 32.5 min (ff, 70 C) of CPU (transistor runs 20.8 to 26.7 min) and cidac jobs of 22.6 to 25.4 min, at the same Newton iterations: the same work took about 10 % less CPU than in the run at commit 5ace2f3, so figures this near the budget can fail on a slower machine, and neither run meets the 25 min a column job. Both stand in `signoff/pending` (column-run-time, cidac-run-time). Listing the cidac bench first, so that its three jobs start beside five column jobs, might shorten the run, since two column jobs would then wait instead; it has not been tried.
+The cidac bench took 28.0 min of CPU at tt, 26.6 min at ss and 25.3 min at ff (40.9, 37.5 and 37.1 min of wall time with eight simulations on eight cores at commit e04289f). Every column job still takes more than the 25 min of CPU budgeted, and `.ci/run` just over the 60 min aimed at: ten jobs of 25 to 36 min fill the eight cores twice, and the cidac jobs at ss and ff start only when column jobs end. On a machine with two cores the same 372 min of CPU would take about three hours, past CI's stop. The clean-clone run at commit d2cf6d9 (the same code, with only documents and pending-row text changed) took 55.2 min of wall time and 338 min of user CPU on the same machine, with column jobs of 25.4 min (ss, 70 C) to 32.5 min (ff, 70 C) of CPU (transistor runs 20.8 to 26.7 min) and cidac jobs of 22.6 to 25.4 min, at the same Newton iterations: the same work took about 10 % less CPU than in the run at commit 5ace2f3, so figures this near the budget can fail on a slower machine, and neither run meets the 25 min a column job. Both stand in `signoff/pending` (column-run-time, cidac-run-time). Listing the cidac bench first, so that its three jobs start beside five column jobs, might shorten the run, since two column jobs would then wait instead; it has not been tried. The clean-clone run at commit 5f213c3 on 2026-12-22 (the same circuits and benches, with the refreshed locked limits), on the same eight cores with nothing else running, took 57.1 min of wall time for `.ci/run`, and 56.4 min of wall time and 377 min of user CPU for `signoff run`; every column job had the same Newton iterations as in the table above (205,943 at ss, 70 C to 275,268 at ff, 70 C) and took 29.2 min (ss, 70 C) to 38.2 min (ff, 70 C) of CPU (transistor runs 24.7 to 31.5 min), and the cidac jobs took 30.2 min at tt, 21.9 at ss and 21.1 at ff.
 
 ## Getting started
 
