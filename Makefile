@@ -45,7 +45,9 @@ column: netlists rtl
 signoff: netlists rtl
 	signoff run signoff/acacolumnsar.toml
 
-# the crossed corners of supply, temperature and passives, which CI does not run (about an hour)
+# the crossed corners of supply, temperature and passives, judged by signoff run on their own
+# configuration, which CI does not run (about 40 min on 8 cores, 2.5 h of CPU)
 .PHONY: crossed
 crossed: netlists
-	tclsh scripts/crossed.tcl
+	@mkdir -p build
+	set -o pipefail; signoff run crossed/acacolumnsar_crossed.toml -v 2>&1 | tee build/crossed.log
