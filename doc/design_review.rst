@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3, a reading of the first cut that converts at tt added C1 to C8, the crossed corners of supply, temperature and passives added X1 and X2, and the review of the corner work added D1 to D6. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who took no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3, a reading of the first cut that converts at tt added C1 to C8, the crossed corners of supply, temperature and passives added X1 and X2, the review of the corner work added D1 to D6, and the review of the run-time work added E6, the crossed corners' own runner. The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench or run that covers it. A finding whose cover is not built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -121,12 +121,12 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
      - The eight coarse steps spread by 0.26 to 0.41 % at the four crossed corners (slow and cold at 1.95 V, fast and hot at 1.65 V, and each process with the other passives), as at the locked corners, against 0.25 %.
      - major
      - None yet. The later coarse steps shrink as xc falls; the row stands in ``signoff/pending`` with its attempts.
-     - ``make crossed`` (outside CI), cidac bench at the calibrated lines, 2026-12-20, schematic.
+     - ``make crossed`` (outside CI), cidac bench at the calibrated lines, 2026-12-20, schematic. Again on 2026-12-22 at commit 480359d, as ``signoff run`` of the crossed configuration with the cells fired through the column: 0.281, 0.389 and 0.468 % at three crossings, 0.227 % with fast transistors and slow passives. Listed in ``signoff/pending`` (acacolumnsar_crossed:spec:cidac_coarse_spread*).
    * - X2
      - The lowest xd falls below its 100 mV margin over vb_pd at 1.65 V: 61.5 mV with fast transistors at 70 C, and -160 mV with slow transistors and fast passives at -20 C, where the calibration raises vb_pd to about 1.16 V to hold the LSB.
      - major
      - None yet. A lower swing a code on xd needs a larger xd node capacitance with larger fine cells, which belongs with the drawn array. The cascode stays in saturation, because its source ends near vb_pd less its threshold.
-     - ``make crossed`` (outside CI), cidac bench at the calibrated lines, 2026-12-20, schematic. Listed in ``signoff/pending`` with the same row at ss.
+     - ``make crossed`` (outside CI), cidac bench at the calibrated lines, 2026-12-20, schematic. Again on 2026-12-22 at commit 480359d, as ``signoff run`` of the crossed configuration with the cells fired through the column: 55.2 mV fast and hot at 1.65 V and -141.0 mV with slow transistors and fast passives. Listed in ``signoff/pending`` (acacolumnsar_crossed:spec:cidac_xd_floor*) with the same row at ss.
    * - D1
      - The window started from rst_cs_b, the fast output of the rst_cs shifter, while the pull-down reset gates hang on rst_cs, its slow output (1.8 ns against 7.3 ns after the input edge at ss, 1.65 V, -20 C). A pull-down unit that fires while its reset is still on delivers 1.7 % more charge at 4.5 ns and 31 % more at 3.0 ns, and the cidac bench's ideal simultaneous controls could not show it.
      - major
@@ -157,3 +157,8 @@ The plan was reviewed before design work by reviewers who took no part in it, wo
      - major
      - The column deck records the sequencer's inputs and outputs as events after the transient (eprvcd), and the bench replays the sequencer RTL in Icarus from the recorded inputs alone, with the run's trims. Every one of the 32 control and 16 status outputs must take the same values, and each edge must lie within 1 ns of the replay's edge once the 1 ns output delay of d_cosim is added to it. A clean replay agrees within 2 ps. A late input moves the outputs of its instant together, by less than the 1 ns delay and ramp that the bridges stand in for gate delays with, while dependent control edges are half a clock cycle apart, and a late input that changes a value fails at any shift. The bench prints the number of reversal messages, the mismatching edges and the largest shift, and fails on any mismatch, on a missing or unreadable record and on a replay that cannot run.
      - ``column`` bench at every corner. Replay tests (``tests/test_replay.tcl``): a recorded cosimulation of the wake-up and one conversion replays clean, a planted late, lost or flipped edge, a lost reset and other trims are caught, and a missing, empty, truncated or garbled record fails. The column bench's deck cut to its first conversion (78.5 us), with the bias lines and trims of the clean-clone run at commit 404693b, at tt, 27 C and tt, -20 C: no reversal message, 182 and 180 output edges, no mismatch and a largest shift of 2 ps in both, and the replay took under 0.1 s of CPU against about 1420 s for each run. Neither run met a reversal, so no run with a reversal message has been replayed yet.
+   * - E6
+     - A project script read the crossed configuration, ran its benches through ``signoff sim`` two at a time and judged every figure against the rows' limits into a verdict of its own: a runner and judge for what signoff checks.
+     - major
+     - ``make crossed`` runs ``signoff run`` on the crossed configuration, which judges its own rows; the script is gone. The crossings' misses stand in ``signoff/pending`` under the configuration's name, and the configuration now also carries ``cidac_fine_weights``.
+     - ``make crossed`` (outside CI) on 2026-12-22 at commit 480359d: SIGNOFF OPEN after 14.6 min on 8 cores (77.6 min of CPU), with ``cidac_coarse_spread``, ``cidac_xd_floor`` and ``cidac_fine_weights`` open and the other 16 rows met at all four crossings; ``doc/crossed-corners.md`` quotes the verdict.

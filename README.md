@@ -80,7 +80,7 @@ The cidac bench runs at the bias lines of its own bias run at each corner, refin
 
 The matching bench runs ten fixed-seed mismatch samples at tt. It reads the threshold shift that the sampling and auto-zero switches leave, the pedestal and the coarse step at mid code, the pull-up 32 against the pull-down 32, and the unit cells. The unit cells' charge spreads by 1.5 % (pull-down) and 1.1 % (pull-up) of a fine step, one sigma over the ten samples, which the model's mismatch draws will take.
 
-The crossed corners of supply, temperature and passives, which CI does not run, are in doc/crossed-corners.md (`make crossed`).
+The crossed corners of supply, temperature and passives (slow and cold at 1.95 V, fast and hot at 1.65 V, and each process with the other passives) are a configuration of their own, which CI does not run: `make crossed` runs `signoff run` on it, and doc/crossed-corners.md quotes its verdict. In the run of 2026-12-22 at commit 480359d (14.6 min on 8 cores, 77.6 min of CPU) it ended SIGNOFF OPEN: every bench gave all its figures at every crossing, and three cidac rows missed, each as at the locked corners: the coarse spread at three crossings (0.281 to 0.468 %), the xd floor fast and hot at 1.65 V (55.2 mV) and with slow transistors and fast passives (-141.0 mV), and the fine weights at all four (0.79 to 1.07 unit).
 
 The energy of a conversion at tt splits by supply strap as follows (column bench, second conversion):
 
@@ -119,7 +119,7 @@ The pedestal, both coarse-trim rows and cidac_pu_pd are met at every corner. The
 
 The column bench records the sequencer's d_cosim inputs and outputs (events.vcd in the run folder) and replays the RTL in Icarus from the recorded inputs with the run's trims. It fails if any output differs in value, or an edge by more than 1 ns, and prints time_reversals, replay_mismatches and replay_largest_shift_ns (design review, D6). In the clean-clone run at commit 8c10661 the shim printed no time-reversal message (two at ff, -20 C in the run at commit e04289f); every replay agreed, with a largest shift of 2 ps at every point.
 
-The level_shifter and powerdown benches were run at the four crossed corners on the release before this one (signoff sim of the crossed configuration, 2026-12-21) and read as in the crossed-corner report (5.64 to 7.79 ns, 0.038 to 1.00 nA). The cidac bench on the column's path was run at the four crossings on 2026-12-21 (signoff sim of the crossed configuration on the code of commit e04289f): the coarse spread misses at three of them (0.28 to 0.47 %) and the xd floor at two (54.1 mV fast and hot at 1.65 V, -142.1 mV with slow transistors and fast passives), as in the crossed-corner report of the release before, and every other row of the bench is met (`signoff/pending`, crossed-corners).
+The crossed corners were run again on this release, by `signoff run` on their configuration (above and doc/crossed-corners.md).
 
 ## Run time
 
@@ -245,8 +245,8 @@ The model's comparator noise is the noise bench's preamplifier figure at tt (149
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model of the column and the Icarus harness of its calibration |
 | benches/ | ngspice decks, the Tcl command benches and the static view of the trim shifters that the column and cidac benches take |
-| scripts/ | measurement code (ngspice log reader, least-squares fit, the cidac bench's figures, the replay of the sequencer), the block simulations and the model's calibration run of the column bench, and the crossed-corner run |
-| crossed/ | the configuration of the crossed corners, which CI does not run |
+| scripts/ | measurement code (ngspice log reader, least-squares fit, the cidac bench's figures, the replay of the sequencer), the block simulations and the model's calibration run of the column bench |
+| crossed/ | the configuration of the crossed corners, which `make crossed` runs through signoff and CI does not |
 | tests/ | the project's tests; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review |

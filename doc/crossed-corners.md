@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners pair slow transistors with the low supply and -20 C, and fast transistors with the high supply and 70 C. The specification's ranges also allow the crossings below, which CI does not run. They are the corners of a separate configuration (crossed/acacolumnsar_crossed.toml). It holds the locked and project limits of every row that these benches print but drops the rows' corners and at keys, so that every row is read at every crossing. The slow and fast corners of the passives (res, cap and hbt) are the kit's wcs and bcs.
+The locked corners pair slow transistors with the low supply and -20 C, and fast transistors with the high supply and 70 C. The specification's ranges also allow the crossings below, which CI does not run. They are the corners of a configuration of their own, crossed/acacolumnsar_crossed.toml, which `signoff run` judges like the main one. It holds the locked and project limits of every row that its benches print at these corners, with the rows' corners and at keys dropped, so that every row is read at every crossing. The slow and fast corners of the passives (res, cap and hbt) are the kit's wcs and bcs.
 
 | Crossing | Transistors | Passives | vdda (V) | vddd (V) | Temperature (C) |
 |---|---|---|---|---|---|
@@ -9,37 +9,66 @@ The locked corners pair slow transistors with the low supply and -20 C, and fast
 | ss_bcs | ss | bcs | 1.65 | 1.08 | -20 |
 | ff_wcs | ff | wcs | 1.95 | 1.32 | 70 |
 
-Every bench runs once at each crossing on the schematic netlists, through `signoff sim CONFIG BENCH --corner NAME`, two simulations at a time. Note that the benches hold the bias lines at their typical values (vb_pd 1.045 V, vb_pu vdda - 1.22 V) until the model's calibration sets them at each corner, so a cidac row can miss at a crossing for that reason alone. A bench that crashes, times out or prints no figure fails its rows.
+`make crossed` runs `signoff run crossed/acacolumnsar_crossed.toml -v` on the schematic netlists and keeps its output in build/crossed.log. The misses stand in signoff/pending under the configuration's name (acacolumnsar_crossed:spec:ROW), so the run ends SIGNOFF OPEN while they stand, and SIGNOFF FAIL on any other miss.
 
-## Results
+## Run of 2026-12-22
 
-| Bench | Figure | Limit | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|
-| cidac | coarse_spread_pct | at most 0.25 % | **FAIL** 0.2803 | **FAIL** 0.4101 | **FAIL** 0.3739 | **FAIL** 0.2601 |
-| cidac | coarse_trim_low_pct | at most -12 % | -14.71 | -17.01 | -15.89 | -15.7 |
-| cidac | coarse_trim_high_pct | at least 12 % | 14.28 | 16.36 | 15.39 | 15.15 |
-| cidac | pedestal_lsb | at least 110, at most 130 LSB | 113.9 | 125.3 | 124.2 | 114.6 |
-| cidac | pu_pd_error_pct | at least -2, at most 2 % | 0.5125 | -0.6891 | 1.037 | -0.5276 |
-| cidac | xd_floor_margin_mv | at least 100 mV | 193.8 | **FAIL** 61.54 | **FAIL** -160.1 | 414.2 |
-| droop | droop_uv | at most 488 uV | 133 | 119.2 | 73.6 | 305 |
-| comparator | trip_error_lsb | at most 3 LSB | 1.101 | 1.501 | 0.7012 | 1.701 |
-| comparator | recovery_errors | at most 0 | 0 | 0 | 0 | 0 |
-| window | window_ns | at least 120, at most 240 ns | 197.9 | 177.2 | 160.5 | 228.8 |
-| window | window_strobe_tau | at least 3 | 3.764 | 3.885 | 4.269 | 3.166 |
-| preamp | phase_margin_deg | at least 50 deg | 89.85 | 89.98 | 89.53 | 90.26 |
-| preamp | saturation_margin_mv | at least 0 mV | 147.8 | 113.2 | 130.4 | 113.5 |
-| powerdown | idd_na | at most 10 nA | 0.04224 | 0.9571 | 0.03755 | 0.9951 |
-| noise | input_noise_uv | at most 250 uV | 174.1 | 224 | 184.2 | 218 |
-| level_shifter | flip_ns | at most 50 ns | 5.64 | 7.048 | 7.786 | 5.635 |
-| sample_tg | settle_ns | at most 1000 ns | 394.5 | 363.3 | 414.8 | 372.7 |
-| sample_tg | leak_fa | at most 2000 fA | 0.7694 | 10.92 | 0.7767 | 10.46 |
+`make crossed` at commit 480359d, on 8 cores with nothing else running: 14.6 min of wall time and 77.6 min of user CPU (/usr/bin/time). Verdict:
 
-6 of 72 figures fail.
-These runs ended with a non-zero exit status, which signoff sim also returns when a row is missed: cidac at ss_cold_high (1), cidac at ff_hot_low (1), cidac at ss_bcs (1), cidac at ff_wcs (1).
-The logs are in build/crossed/logs, and each run's deck and ngspice log in build/crossed/BENCH/CROSSING/spec.
+    SIGNOFF OPEN acacolumnsar_crossed (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
-## Run
+Its spec lines, quoted with the pending reasons cut to "[open: ...]" and the notes on unextracted netlists left out:
 
-Run by `make crossed` on 2026-12-20 at commit d5904d5, on the schematic netlists, in 52 minutes. At the start the working tree had uncommitted changes in benches/cidac.sp, benches/column.tcl, benches/cidac.tcl, benches/matching.sp, crossed/, scripts/crossed.tcl.
-The column, level_shifter_pd and logic benches are not run at the crossings.
-The cidac runs set their bias lines with the bias run as it stood at the start, which drove the c-ciDAC, its inject gates and the window from ideal controls. The committed bias run drives the column subcircuit through its own level shifters, which gives slightly different lines, and the crossings were not run again with it.
+    OPEN  spec         16 of 19 items passed, 875 s
+            pass sample_settle: 414.769 ns (at most 1000) at ss_bcs; 4 values from 363.27 to 414.77
+            pass sample_leak: 10.9237 fA (at most 2000) at ff_hot_low; 4 values from 0.76937 to 10.924
+            pass level_shifter_flip: 7.78553 ns (at most 50) at ss_bcs; 4 values from 5.6354 to 7.7855
+            pass az_phase_margin: 89.5276 deg (at least 50) at ss_bcs; 4 values from 89.528 to 90.256
+            pass preamp_bias: 113.245 mV (at least 0) at ff_hot_low; 4 values from 113.25 to 147.78
+            pass noise: 224.0345 uV (at most 250) at ff_hot_low; 4 values from 174.06 to 224.03
+            pass comparator_trip: 1.701205 LSB (at most 3) at ff_wcs; 4 values from 0.7012 to 1.7012
+            pass comparator_recovery: 0 (at most 0) at ss_cold_high; 4 values from 0 to 0
+            pass window_length: 228.82 ns (at least 120, at most 240) at ff_wcs; 4 values from 160.49 to 228.82
+            pass window_strobe: 3.166093 (at least 3) at ff_wcs; 4 values from 3.1661 to 4.2686
+            pass droop: 305 uV (at most 488) at ff_wcs; 4 values from 73.6 to 305
+            pass powerdown: 0.995076 nA (at most 10) at ff_wcs; 4 values from 0.037552 to 0.99508
+            fail cidac_coarse_spread: 0.467645 % (at most 0.25) at ss_bcs; 4 values from 0.22657 to 0.46764, 3 outside [open: ...]
+            pass cidac_coarse_trim_low: -14.4948 % (at most -12) at ss_cold_high; 4 values from -16.853 to -14.495
+            pass cidac_coarse_trim_high: 14.0638 % (at least 12) at ss_cold_high; 4 values from 14.064 to 16.225
+            pass cidac_pedestal: 112.139 LSB (at least 110, at most 130) at ss_cold_high; 4 values from 112.14 to 122.91
+            pass cidac_pu_pd: 0.0457752 % (at least -2, at most 2) at ff_wcs; 4 values from -0.0054385 to 0.045775
+            fail cidac_fine_weights: 1.069 units (at most 0.1) at ff_hot_low; 4 values from 0.78585 to 1.069, 4 outside [open: ...]
+            fail cidac_xd_floor: -141.01 mV (at least 100) at ss_bcs; 4 values from -141.01 to 409, 2 outside [open: ...]
+
+The cidac bench's own figures at each crossing, from its command.log in build/signoff/acacolumnsar_crossed/spec/cidac/CROSSING (a miss in bold):
+
+| figure (limit) | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| vb_pd, vb_pu from the bias run (V) | 1.1454, 0.6611 | 0.9498, 0.5320 | 1.1526, 0.3405 | 0.9388, 0.8614 |
+| lsb_uv, coarse_lsb, window_ns | 501.8, 107.9, 196.1 | 503.5, 116.4, 174.3 | 503.8, 116.3, 158.6 | 501.4, 108.2, 225.6 |
+| coarse_spread_pct (at most 0.25) | **0.281** | **0.389** | **0.468** | 0.227 |
+| xd_floor_margin_mv (at least 100) | 209.5 | **55.2** | **-141.0** | 409.0 |
+| fine_weight_error_units (at most 0.1) | **0.786** | **1.069** | **0.805** | **0.868** |
+| pedestal_lsb (110 to 130) | 112.1 | 122.9 | 122.6 | 112.8 |
+| pu_pd_error_pct (within 2) | -0.005 | +0.004 | +0.012 | +0.046 |
+| CPU of its ngspice runs (min) | 12.3 | 10.9 | 11.9 | 11.4 |
+
+## What failed
+
+Three rows of the cidac bench, each of which also misses at the locked corners and stands there in signoff/pending with its attempts:
+
+- cidac_coarse_spread at three crossings (0.281 % slow and cold at 1.95 V, 0.389 % fast and hot at 1.65 V, 0.468 % slow transistors with fast passives); fast transistors with slow passives reads 0.227 %, within the row. The later coarse steps shrink as xc falls (design review, X1).
+- cidac_xd_floor fast and hot at 1.65 V (55.2 mV) and with slow transistors and fast passives (-141.0 mV), where the bias run raises vb_pd to 1.153 V to hold the LSB (design review, X2). The cure, a larger xd node capacitance with larger fine cells, belongs with the drawn array's counts.
+- cidac_fine_weights at all four crossings (0.79 to 1.07 unit), as at the locked corners (0.69 to 0.81 unit): the 64 cells read short, about two thirds of it from the kick of each firing on the 10 kOhm bias lines (design notes).
+
+Every other row of the nine benches is met at the four crossings. No block stopped working: every bench gave all its figures at every crossing.
+
+## What these runs leave out
+
+- The column bench (a whole conversion, 29 to 38 min of CPU a point in the clean-clone run of .ci/run at commit 5f213c3) does not run at the crossings, so fit, energy and step_ratio are read only at the locked corners. Nor do level_shifter_pd, logic and matching, whose rows are read at tt or at the locked corners.
+- cidac_window_delay is not read here: the cidac bench runs its delayed copy of the column only at the corners named ss and ff. The line-impedance sweep runs only at tt.
+- Every figure here is from the schematic, with the array's estimated wire loads; the array is not drawn yet.
+
+## Earlier runs
+
+The crossings were first run on 2026-12-20 (commit 404693b) by a project script that ran the benches through `signoff sim` and judged the figures itself; that script is gone, because signoff judges its own rows. That run, with a bias run that then drove the DAC from ideal controls, missed the same coarse spread at all four crossings (0.26 to 0.41 %) and the xd floor at the same two (61.5 and -160.1 mV). On 2026-12-21 the cidac bench on the column's path was run at the crossings by `signoff sim` on the code of commit e04289f and read a coarse spread of 0.228 to 0.467 % and an xd floor of 54.1 and -142.1 mV at the same two crossings.

@@ -215,7 +215,7 @@ The first block runs drove the c-ciDAC, its inject gates and the window cell fro
 The bias run interpolates each line between two settings (vb_pd 1.00 and 1.10 V, vb_pu 1.25 and 1.15 V below vdda). At ff, 70 C the lines lie outside them (vb_pd 0.941 V, vb_pu 1.073 V below vdda), and the steps are not linear that far out. At the extrapolated lines the model run read the pull-down unit at 506.1 uV and the pull-up unit at 469.8 uV, against the 489.9 uV aimed at. The column read 4.57 LSB from its line there, and the cidac bench read the pedestal at 130.9 LSB against its 130 LSB limit, because that bench's LSB is the mean of the two units (clean-clone run of 2026-12-20 at commit 404693b). A guess outside either pair is now refined by a second bias run at 25 mV either side of both guesses. At ff, 70 C that gives vb_pd 0.922 V and vb_pu 0.860 V, units of 487.0 and 487.9 uV, a pedestal of 126.5 LSB in the cidac bench at ff, and a fit of 1.94 LSB in the column at ff, 70 C (single-corner runs after that commit). Corners whose first guesses lie inside both pairs keep them, which in that run were tt, 27 C, ss, 70 C and ff, -20 C.
 
 ### The xd floor at the calibrated lines
-The calibration raises vb_pd at ss, -20 C to hold the LSB, so every pull-down charge moves xd further, while the row holds the lowest xd 100 mV above vb_pd. With the calibrated lines the cidac bench at ss reads vb_pd 1.154 V and the lowest xd 93 mV below vb_pd, with pedestal trim 127, eight coarse steps and every fine pull-down of a window (clean-clone run of 2026-12-20 at commit 404693b). The cascode's source ends near vb_pd minus its threshold, so the cell is still in saturation there, but the row is not met. The crossed corners at 1.65 V miss it as well. A lower swing a code on xd needs a larger xd node capacitance with larger fine cells, and belongs with the drawn array.
+The calibration raises vb_pd at ss, -20 C to hold the LSB, so every pull-down charge moves xd further, while the row holds the lowest xd 100 mV above vb_pd. With the calibrated lines the cidac bench at ss reads vb_pd 1.154 V and the lowest xd 93 mV below vb_pd, with pedestal trim 127, eight coarse steps and every fine pull-down of a window (clean-clone run of 2026-12-20 at commit 404693b). The cascode's source ends near vb_pd minus its threshold, so the cell is still in saturation there, but the row is not met. The crossed corners at 1.65 V miss it as well: 55.2 mV fast and hot, and -141.0 mV with slow transistors and fast passives at vb_pd 1.153 V (`make crossed` at commit 480359d, 2026-12-22). A lower swing a code on xd needs a larger xd node capacitance with larger fine cells, and belongs with the drawn array.
 
 ## Sequencer
 
