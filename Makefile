@@ -46,7 +46,7 @@ signoff: netlists rtl
 	signoff run signoff/acacolumnsar.toml
 
 # the crossed corners of supply, temperature and passives, judged by signoff run on their own
-# configuration, which CI does not run (about 40 min on 8 cores, 2.5 h of CPU)
+# configuration, which CI does not run (14.6 min on 8 cores and 77.6 min of CPU on 2026-12-22)
 .PHONY: crossed
 crossed: netlists
 	@mkdir -p build

@@ -154,7 +154,7 @@ In the clean-clone run of `.ci/run` at commit 5ace2f3 on 2026-12-21 (the code of
 
 The cidac bench took 28.0 min of CPU at tt, 26.6 min at ss and 25.3 min at ff (40.9, 37.5 and 37.1 min of wall time with eight simulations on eight cores at commit e04289f). Every column job still takes more than the 25 min of CPU budgeted, and `.ci/run` just over the 60 min aimed at: ten jobs of 25 to 36 min fill the eight cores twice, and the cidac jobs at ss and ff start only when column jobs end. On a machine with two cores the same 372 min of CPU would take about three hours, past CI's stop. The clean-clone run at commit d2cf6d9 (the same code, with only documents and pending-row text changed) took 55.2 min of wall time and 338 min of user CPU on the same machine, with column jobs of 25.4 min (ss, 70 C) to 32.5 min (ff, 70 C) of CPU (transistor runs 20.8 to 26.7 min) and cidac jobs of 22.6 to 25.4 min, at the same Newton iterations: the same work took about 10 % less CPU than in the run at commit 5ace2f3, so figures this near the budget can fail on a slower machine, and neither run meets the 25 min a column job. Both stand in `signoff/pending` (column-run-time, cidac-run-time). Listing the cidac bench first, so that its three jobs start beside five column jobs, might shorten the run, since two column jobs would then wait instead; it has not been tried. The clean-clone run at commit 5f213c3 on 2026-12-22 (the same circuits and benches, with the refreshed locked limits), on the same eight cores with nothing else running, took 57.1 min of wall time for `.ci/run`, and 56.4 min of wall time and 377 min of user CPU for `signoff run`; every column job had the same Newton iterations as in the table above (205,943 at ss, 70 C to 275,268 at ff, 70 C) and took 29.2 min (ss, 70 C) to 38.2 min (ff, 70 C) of CPU (transistor runs 24.7 to 31.5 min), and the cidac jobs took 30.2 min at tt, 21.9 at ss and 21.1 at ff.
 
-The clean-clone run of `.ci/run` at commit db89a18 on 2026-12-22 (the same circuits and benches; the crossed configuration, which CI does not run, and documents changed), with an empty HOME, ran on eight cores (lscpu: AMD EPYC) with nothing else running. It ended SIGNOFF OPEN with 25 of 35 items passed, as before, and took 26.4 min of wall time and 163.5 min of user CPU for `.ci/run` (26.0 min and 163.3 min for `signoff run`). Every column job took the same Newton iterations and timepoints as in the table above, and the same figures, in 11.5 min (ss, 70 C) to 15.0 min (ff, 70 C) of CPU (block runs 1.8 to 2.6 min, transistor runs 9.7 to 12.5 min); the cidac jobs took 11.9 min at tt, 11.6 at ss and 11.3 at ff. So a CPU minute there did about 2.4 times the work of one in the earlier runs, whose processor was not recorded: there every column job meets the 25 min, and the whole run would take about 82 min on two cores of its speed, while on the earlier machine it would not. The budget is in minutes of an unknown CI machine, so column-run-time stays in `signoff/pending` until a run on a machine like the earlier one meets it.
+The clean-clone run of `.ci/run` at commit db89a18 on 2026-12-22 (the same circuits and benches; the crossed configuration, which CI does not run, and documents changed), with an empty HOME, ran on eight cores (lscpu: AMD EPYC) with nothing else running. It ended SIGNOFF OPEN with 25 of 35 items passed, as before, and took 26.4 min of wall time and 163.5 min of user CPU for `.ci/run` (26.0 min and 163.3 min for `signoff run`). Every column job took the same Newton iterations and timepoints as in the table above and gave the fit and energy figures of the results table (0.64 to 1.87 LSB at the six points, 75.0 pJ at tt), in 11.5 min (ss, 70 C) to 15.0 min (ff, 70 C) of CPU (block runs 1.8 to 2.6 min, transistor runs 9.7 to 12.5 min); the cidac jobs took 11.9 min at tt, 11.6 at ss and 11.3 at ff. So a CPU minute there did about 2.4 times the work of one in the earlier runs, whose processor was not recorded: there every column job meets the 25 min, and the whole run would take about 82 min on two cores of its speed, while the 377 min of CPU of the run at commit 5f213c3 would take over three hours there. The budget is in minutes of an unknown CI machine, so column-run-time stays in `signoff/pending` until a run on a machine like the earlier one meets it.
 
 ## Getting started
 
